@@ -1,0 +1,92 @@
+sequencer RTL in d_cosim, one conversion with kit output buffers
+
+* supply
+VDD   vdd 0 {vdd}
+
+* clock, reset and core answers through 50 ohm
+VCLK  clk_s 0 PULSE(0 {vdd} 2n 100p 100p 1.9n 4n)
+VRST  rst_s 0 PWL(0 0 9n 0 9.1n {vdd})
+VPD   pd_s  0 0
+VHIT  hit_s 0 PWL(0 0 160n 0 160.1n {vdd})
+VBIT  bit_s 0 PWL(0 0 160n 0 160.1n {vdd} 172n {vdd} 172.1n 0)
+RCLK  clk_s clk   50
+RRST  rst_s rst_n 50
+RPD   pd_s  pd_in 50
+RHIT  hit_s hit   50
+RBIT  bit_s bit   50
+
+* ---------------------------------------------------------------
+* sequencer
+* ---------------------------------------------------------------
+* d_cosim steps Icarus in whole ticks, so rtl/sequencer.sv carries a 1 ps
+* precision. The d_cosim delay stands in for the flops' clock-to-output delay.
+.model seq_rtl  d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"] delay=400p
+.model seq_in   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model seq_out  dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+aseq_in  [clk rst_n pd_in hit bit] [clk_d rst_n_d pd_in_d hit_d bit_d] seq_in
+aseq     [clk_d rst_n_d pd_in_d hit_d bit_d]
++        [pd_d arm_d dis_a_d dis_b_d ped_a_d ped_b_d ped_m_d
++         code5_d code4_d code3_d code2_d code1_d code0_d done_d ready_d] seq_rtl
+aseq_out [pd_d arm_d dis_a_d dis_b_d ped_a_d ped_b_d ped_m_d
++         code5_d code4_d code3_d code2_d code1_d code0_d done_d ready_d]
++        [pd_a arm_a dis_a_a dis_b_a ped_a_a ped_b_a ped_m_a
++         code5_a code4_a code3_a code2_a code1_a code0_a done_a ready_a] seq_out
+
+* output buffers
+XBPD  pd_a    0 0 vdd vdd pd    sky130_fd_sc_hd__buf_2
+XBARM arm_a   0 0 vdd vdd arm   sky130_fd_sc_hd__buf_2
+XBDA  dis_a_a 0 0 vdd vdd dis_a sky130_fd_sc_hd__buf_2
+XBDB  dis_b_a 0 0 vdd vdd dis_b sky130_fd_sc_hd__buf_2
+XBPA  ped_a_a 0 0 vdd vdd ped_a sky130_fd_sc_hd__buf_2
+XBPB  ped_b_a 0 0 vdd vdd ped_b sky130_fd_sc_hd__buf_2
+XBPM  ped_m_a 0 0 vdd vdd ped_m sky130_fd_sc_hd__buf_2
+XBC0  code0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+XBC1  code1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+XBC2  code2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+XBC3  code3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+XBC4  code4_a 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
+XBC5  code5_a 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_2
+XBDN  done_a  0 0 vdd vdd done  sky130_fd_sc_hd__buf_2
+XBRD  ready_a 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
+
+* loads, about the core's gates
+CPD   pd    0 50f
+CARM  arm   0 20f
+CDA   dis_a 0 20f
+CDB   dis_b 0 20f
+CPA   ped_a 0 20f
+CPB   ped_b 0 20f
+CPM   ped_m 0 20f
+CDN   done  0 10f
+CRD   ready 0 10f
+
+.control
+set num_threads=1
+save vdd clk pd arm dis_a dis_b ped_a done code0 code1 code2 code3 code4 code5
+tran 10p 200n
+meas tran pd_fall    when v(pd)=vdd/2    fall=1
+meas tran ped_a_rise when v(ped_a)=vdd/2 rise=1
+meas tran arm_rise   when v(arm)=vdd/2   rise=1
+meas tran dis_b_rise when v(dis_b)=vdd/2 rise=1
+meas tran done_rise  when v(done)=vdd/2  rise=1
+let clock_to_dis_ps = (dis_b_rise - 170n) * 1e12
+let code = 0
+let weight = 1
+foreach index 0 1 2 3 4 5
+  meas tran level_$index find v(code$index) at=199n
+  let code = code + weight * (level_$index gt vdd[0]/2)
+  let weight = weight * 2
+end
+let pd_fall_ns    = pd_fall * 1e9
+let ped_a_rise_ns = ped_a_rise * 1e9
+let arm_rise_ns   = arm_rise * 1e9
+let done_rise_ns  = done_rise * 1e9
+echo "pd_fall_ns = $&pd_fall_ns"
+echo "ped_a_rise_ns = $&ped_a_rise_ns"
+echo "arm_rise_ns = $&arm_rise_ns"
+echo "clock_to_dis_ps = $&clock_to_dis_ps"
+echo "done_rise_ns = $&done_rise_ns"
+echo "code = $&code"
+.endc
+.end

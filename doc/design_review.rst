@@ -1,0 +1,87 @@
+..
+   ------------------------------------------------------------------
+   design_review.rst   review findings and what covers them
+   ------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed by reading before any circuit was simulated. The findings below give the
+failing case, its severity, the fix that the circuits carry, and the test or run that covers it. A
+finding whose run has not been made yet says so in its last column.
+
+1 Findings of the first review
+------------------------------
+
+The table lists the nine findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - blocks
+     - At ss_1v62_m40 the replica crossing and R arrive about 2.0 to 2.5 ns after the clock edge,
+       later than a bit read on the falling edge, so every code reads 21 or 42.
+     - The arbiter latches the bit on a strobe that follows hit. The resets are launched by that
+       strobe, and the sequencer reads the latch on the next rising edge.
+     - ``bit_slack_ns`` of the agree bench at every corner (least time from a strobe to the next
+       rising clock edge), and transfer_corners at ss_1v62_m40.
+   * - DR2
+     - blocks
+     - START at 0 and STOP at 237.5 ps as 1 ns pulses. The arbiter resets when its inputs fall at
+       1.2 ns, long before hit has passed two synchroniser flops, so the code reads 16.
+     - START and STOP only start the discharges, as edge-set latches in the time amplifier. Bit
+       and hit are held in arbiter latches until the next discharge clears them.
+     - The transfer and agree benches drive START and STOP as 1 ns pulses through 50 ohm.
+   * - DR3
+     - blocks
+     - A main capacitor compared with a replica reset one cycle later sees a different reset level
+       (11 mV of droop shifts cycles 3 to 6 by 29 ps).
+     - Each main capacitor has its own replica, and the two are reset together from one
+       source-follower level. Each discharge stops at its own comparator's decision.
+     - ``cr_pair_diff_ps`` of the time_amp bench, C - R of each pair in back-to-back cycles.
+   * - DR4
+     - blocks
+     - A delay starved from the bias current scales as VDD / I, from about 96 to 232 ps over the
+       corners, which a 4-bit trim of 4 ps steps cannot span.
+     - The delay cell's current comes from a kit resistor and its load is a kit capacitor, so its
+       delay tracks R times C. The trim spans the measured spread in steps of at most 8 ps.
+     - ``delay0_ps`` and ``delay15_ps`` of the tref_delay bench at every corner.
+   * - DR5
+     - blocks
+     - With the reference trimmed to 160 ps, a loop offset d of 10 ps puts the code-0 edge at
+       T = d, a 1.25 LSB transfer error.
+     - START and STOP start the discharges of the first pair, so the first cycle's edges pass the
+       same discharge-and-compare path as every later cycle and carry the same d.
+     - ``code_at_2p5`` (code 0) and ``code_at_317p5`` (code 63) of the agree bench at every corner.
+   * - DR6
+     - blocks
+     - The replica had no path or slot for its pedestal, so R led C by 2 Tp at zero interval.
+     - Each replica receives a zero-interval window from the same window and charge source, in a
+       slot after its reset.
+     - ``cr_zero_a_ps`` and ``cr_zero_b_ps`` of the time_amp bench at every corner.
+   * - DR7
+     - blocks
+     - A 40 ps pedestal pulse is shorter than the 71 to 180 ps edge of the steering driver, so the
+       charge is not linear in abs(y) near each transition.
+     - The window is two series steering switches driven by full steps. The second one is turned
+       off Tp after the later edge, with Tp at least three driver edge times at ss.
+     - ``fold_dev_ps`` of the time_amp bench, the worst deviation of C - R from its fitted line for
+       inputs of 0 to 10 ps.
+   * - DR8
+     - margin
+     - The DNL shares added up to exactly 0.8 LSB with the fold and decision share at one sigma.
+     - Design targets of 0.5 ps sigma for the arbiter and the window's fold, and shares of 0.45,
+       0.15, 0.1 and 0.1 LSB.
+     - arbiter_offset_sigma over 30 samples. The dnl row needs the model, which is not built yet.
+   * - DR9
+     - minor
+     - Slopes, pedestal time and noise were stated at typical only.
+     - Each figure is stated per corner.
+     - Noise estimates from .noise are not run yet.

@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------
+# test_measure.py   measurement code against known answers
+# ------------------------------------------------------------------
+import numpy
+import pytest
+
+from tdc import measure
+
+
+# ---------------------------------------------------------------- line fit and gain
+
+def test_gain_of_two():
+    inputs = numpy.linspace(0, 160, 9)
+    assert measure.gain(inputs, 2.0 * inputs + 7.0) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_gain_catches_factor_and_sign():
+    inputs = numpy.linspace(0, 160, 9)
+    assert measure.gain(inputs, 4.0 * inputs) == pytest.approx(4.0)
+    assert measure.gain(inputs, -2.0 * inputs) == pytest.approx(-2.0)
+    # swapped edges: output measured backwards
+    assert measure.gain(inputs[::-1], 2.0 * inputs) == pytest.approx(-2.0)
+
+
+def test_fit_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        measure.gain([0, 1, 2], [0, 2])
+    with pytest.raises(ValueError):
+        measure.gain([0, 1, 2], [0, float("nan"), 4])
+    with pytest.raises(ValueError):
+        measure.gain([], [])
+    with pytest.raises(ValueError):
+        measure.gain([1, 1, 1], [0, 1, 2])
+
+
+# ---------------------------------------------------------------- code error
+
+def ideal_codes(intervals, lsb=5.0):
+    return numpy.clip(numpy.floor(numpy.asarray(intervals) / lsb), 0, 63)
+
+
+def test_ideal_transfer_has_no_error():
+    intervals = (numpy.arange(32) * 2 + 0.5) * 5.0
+    codes = ideal_codes(intervals)
+    assert measure.code_error_lsb(intervals, codes) == pytest.approx(0.0, abs=1e-9)
+    assert measure.ideal_code_error_lsb(intervals, codes) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_one_wrong_code_shows_in_both_orders():
+    intervals = (numpy.arange(32) * 2 + 0.5) * 5.0
+    codes = ideal_codes(intervals)
+    early, late = codes.copy(), codes.copy()
+    early[3] += 3
+    late[28] -= 2
+    assert measure.code_error_lsb(intervals, early) > 2.5
+    assert measure.code_error_lsb(intervals, late) > 1.6
+    assert measure.code_error_lsb(intervals, early) > measure.code_error_lsb(intervals, late)
+    assert measure.code_error_lsb(intervals[::-1], early[::-1]) == pytest.approx(measure.code_error_lsb(intervals, early))
+
+
+def test_doubled_lsb_passes_the_fit_but_not_the_ideal_line():
+    intervals = (numpy.arange(32) * 2 + 0.5) * 5.0
+    codes = ideal_codes(intervals, lsb=10.0)
+    assert measure.code_error_lsb(intervals, codes) < 1.0
+    assert measure.ideal_code_error_lsb(intervals, codes) > 10
+
+
+def test_code_error_rejects_garbled_codes():
+    with pytest.raises(ValueError):
+        measure.code_error_lsb([0, 5, 10], [0, 1.5, 2])
+    with pytest.raises(ValueError):
+        measure.code_error_lsb([0, 5, 10], [0, 1, 64])
+    with pytest.raises(ValueError):
+        measure.code_error_lsb([0, 5, 10], [7, 7, 7])
+    with pytest.raises(ValueError):
+        measure.ideal_code_error_lsb([0, 5], [0, 1, 2])
+
+
+# ---------------------------------------------------------------- settling
+
+def test_settle_time_of_an_exponential():
+    time = numpy.linspace(0, 500e-9, 5001)
+    start = 100e-9
+    tau = 10e-9
+    value = numpy.where(time < start, 0.0, 1e-5 * (1 - numpy.exp(-(time - start) / tau)))
+    expected = tau * numpy.log(1 / 0.02)
+    assert measure.settle_time(time, value, start) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_time_sees_a_late_overshoot():
+    time = numpy.linspace(0, 500e-9, 5001)
+    value = numpy.full_like(time, 1e-5)
+    value[(time > 150e-9) & (time < 160e-9)] = 1.5e-5
+    assert measure.settle_time(time, value, 100e-9) == pytest.approx(60e-9, abs=0.2e-9)
+    value = numpy.full_like(time, 1e-5)
+    value[(time > 120e-9) & (time < 125e-9)] = 0.5e-5
+    assert measure.settle_time(time, value, 100e-9) == pytest.approx(25e-9, abs=0.2e-9)
+
+
+def test_settle_time_rejects_bad_records():
+    time = numpy.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, numpy.zeros(11), 0.1)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, numpy.linspace(0, 1, 11), 0.1)
+    with pytest.raises(ValueError):
+        measure.settle_time(time[::-1], numpy.ones(11), 0.1)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, numpy.ones(10), 0.1)
+
+
+# ---------------------------------------------------------------- wake-up and trims
+
+def test_first_correct_code():
+    events = [(150e-9, 17), (190e-9, 23), (240e-9, 23)]
+    assert measure.first_correct(events, 23, 20e-9) == pytest.approx(170e-9)
+    assert measure.first_correct(list(reversed(events)), 23, 20e-9) == pytest.approx(170e-9)
+    with pytest.raises(ValueError):
+        measure.first_correct(events, 40, 20e-9)
+    with pytest.raises(ValueError):
+        measure.first_correct([(10e-9, 23)], 23, 20e-9)
+
+
+def test_nearest_code_in_both_orders():
+    assert measure.nearest_code({3: 158.0, 4: 163.0}, 160.0) == 3
+    assert measure.nearest_code({4: 163.0, 3: 158.0}, 160.0) == 3
+    assert measure.nearest_code({3: 161.0, 4: 159.5}, 160.0) == 4
+    with pytest.raises(ValueError):
+        measure.nearest_code({}, 160.0)
+    with pytest.raises(ValueError):
+        measure.nearest_code({3: float("nan")}, 160.0)
+
+
+def test_bisect_code_finds_the_nearest_step():
+    steps = {code: 130.0 + 4.0 * code for code in range(16)}
+    code, measured = measure.bisect_code(lambda c: steps[c], 160.0)
+    assert code in (7, 8) and abs(steps[code] - 160.0) <= 2.0
+    assert len(measured) <= 6
+    falling = {code: 200.0 - 3.0 * code for code in range(16)}
+    code, _ = measure.bisect_code(lambda c: falling[c], 160.0, rising=False)
+    assert abs(falling[code] - 160.0) <= 1.5
