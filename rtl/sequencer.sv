@@ -46,6 +46,7 @@ module sequencer #(
     logic                  loop_bit;
     logic                  finish;
     logic                  armed_now;
+    logic                  precharge;
 
     // awake_n gates an asynchronous clear, so PD and RST_N act without a clock
     wire awake_n = rst_n & ~pd_in;
@@ -79,6 +80,9 @@ module sequencer #(
     // that bit and every later one is taken as 1.
     assign loop_bit = (hit_sync[0] && !overflow) ? bit_sample : 1'b1;
 
+    localparam int PRECHARGE_FIRST = WAKE_COUNT > 14 ? WAKE_COUNT - 14 : 0;
+    assign precharge = (count >= COUNT_BITS'(PRECHARGE_FIRST)) && (count < COUNT_BITS'(WAKE_COUNT - 3));
+
     always_ff @(posedge clk or negedge awake_n)
         if (!awake_n) begin
             state    <= WAIT;
@@ -99,6 +103,9 @@ module sequencer #(
             case (state)
 
                 // wake count
+                // The capacitors come out of power-down at vssa, further from the reset
+                // level than one self-timed reset can bring them, so the last periods of the
+                // wake count repeat the resets of both pairs before the real arming.
                 WAIT:
                     if (count == COUNT_BITS'(WAKE_COUNT - 1)) begin
                         state <= ARMING;
@@ -106,6 +113,8 @@ module sequencer #(
                         ped_a <= 1'b1;
                     end else begin
                         count <= count + 1'b1;
+                        ped_a <= precharge && (count[1:0] == 2'd0);
+                        ped_b <= precharge && (count[1:0] == 2'd2);
                     end
 
                 // pedestals A, B and main A, one period each with a gap

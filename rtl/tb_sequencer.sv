@@ -153,6 +153,12 @@ module tb_sequencer;
                 7:       expected = 5'b00011;
                 default: expected = 5'b00000;
             endcase
+
+            // resets of both pairs repeated at the end of the wake count
+            if (idle >= 12 && k >= idle - 12 && k <= idle - 2) begin
+                if ((k - idle + 12) % 4 == 0) expected = 5'b01000;
+                if ((k - idle + 12) % 4 == 2) expected = 5'b10000;
+            end
             seen = {ped_a, ped_b, ped_m, arm, ready};
             if (seen !== expected)
                 fail($sformatf("arming period %0d: ped_a ped_b ped_m arm ready = %b, expected %b",

@@ -42,11 +42,11 @@ def effective_references(delays, offset_ps):
 
 
 def search(env):
-    amplifier = run_block_deck("time_amp", env, "trim_time_amp")
-    if "trim_gain" not in amplifier:
-        raise RuntimeError("time_amp bench printed no trim_gain")
-    gain_code = int(amplifier["trim_gain"])
-    offset = 0.5 * (amplifier["cr_zero_a_ps"] + amplifier["cr_zero_b_ps"])
+    """Gain trim from time-amplifier runs, then the reference trim from the delay cell."""
+    from tdc import amplifier
+
+    gain_code, gains = amplifier.search(env)
+    offset = amplifier.loop_offset(env, gain_code)
 
     delay = run_block_deck("tref_delay", env, "trim_tref_delay")
     delays = {code: delay[f"delay{code}_ps"] for code in range(16) if f"delay{code}_ps" in delay}
@@ -55,7 +55,7 @@ def search(env):
     tref_code = measure.nearest_code(effective_references(delays, offset), REFERENCE_PS)
 
     record = Path(env["SIGNOFF_DIR"]) / "trims.txt"
-    record.write_text(f"trim_gain {gain_code} gain {amplifier.get('gain')}\n"
+    record.write_text(f"trim_gain {gain_code} gains {gains}\n"
                       f"trim_tref {tref_code} offset_ps {offset:.2f}\n"
                       + "".join(f"code {code} delay_ps {value:.2f}\n" for code, value in delays.items()))
     return gain_code, tref_code

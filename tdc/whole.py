@@ -20,7 +20,7 @@ PERIOD_NS = 4.0
 LSB_PS = 5.0
 BITS = 6
 FIRST_START_NS = 200.0
-SPACING_NS = 100.0
+SPACING_NS = 70.0
 WORKERS = int(os.environ.get("TDC_WORKERS", "4"))
 
 
@@ -38,7 +38,8 @@ class Run:
     pd_release_ns: float = 5.0
     pulse_ns: float = 1.0
     extra_ns: float = 0.0
-    step_ps: float = 2.0
+    step_ps: float = 10.0               # trace grid
+    max_step_ps: float = 20.0
     clock_stop_ns: float = 0.0          # 0: clock runs to the end
     pd_rise_ns: float = 0.0             # 0: PD stays low after its release
     repeat_ns: float = 0.0              # START/STOP pairs repeated at this spacing from first_start_ns
@@ -171,7 +172,7 @@ def deck(run, env, trace):
         ".control",
         "set num_threads=1",
         "save " + " ".join(trace),
-        f"tran {run.step_ps}p {run.stop_ns}n 0 {run.step_ps}p",
+        f"tran {run.step_ps}p {run.stop_ns}n 0 {run.max_step_ps}p",
         "linearize " + " ".join(trace),
         "set wr_singlescale",
         "wrdata trace.txt " + " ".join(trace),
@@ -395,7 +396,20 @@ def record_cpu(env, runs):
             handle.write(f"{run.name} cpu_s {run.results.get('cpu_s', 0):.1f} wall_s {run.results.get('wall_s', 0):.1f}\n")
 
 
-BENCHES = {"transfer": bench_transfer, "agree": bench_agree, "power": bench_power,
+def bench_smoke(env):
+    gain_code = int(os.environ.get("TDC_TRIM_GAIN", "8"))
+    tref_code = int(os.environ.get("TDC_TRIM_TREF", "8"))
+    intervals = [float(value) for value in os.environ.get("TDC_INTERVALS", "162.5").split()]
+    run = Run("smoke", intervals, gain_code, tref_code)
+    simulate(run, env)
+    codes, latencies = match_codes(run)
+    for interval, code, latency in zip(intervals, codes, latencies):
+        print(f"# {interval:7.2f} ps -> code {code:2d} after {latency:.1f} ns", file=sys.stderr)
+    print(f"first_code = {codes[0]}")
+    record_cpu(env, [run])
+
+
+BENCHES = {"smoke": bench_smoke, "transfer": bench_transfer, "agree": bench_agree, "power": bench_power,
            "power_down": bench_power_down, "wakeup": bench_wakeup, "throughput": bench_throughput}
 
 

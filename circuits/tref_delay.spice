@@ -1,0 +1,192 @@
+*-------------------------------------------------------------------
+* tref_delay.spice   trimmed reference delay and edge steering
+*-------------------------------------------------------------------
+
+*------------------------------------------------------------- gates
+
+.subckt dly_inv a y vdda vssa
+XM1  y  a  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum-area logic
+XM2  y  a  vdda vdda sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+.ends
+
+.subckt dly_buf a y vdda vssa
+XM1  y  a  vssa vssa sky130_fd_pr__nfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ fanout of four from dly_inv
+XM2  y  a  vdda vdda sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+.ends
+
+.subckt dly_out a y vdda vssa
+XM1  y  a  vssa vssa sky130_fd_pr__nfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58   $ 15 fF of window and arbiter in about 25 ps
+XM2  y  a  vdda vdda sky130_fd_pr__pfet_01v8 W=6   L=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+.ends
+
+.subckt dly_nand2 a b y vdda vssa
+XM1  y  a  n1   vssa sky130_fd_pr__nfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ stack of two
+XM2  n1 b  vssa vssa sky130_fd_pr__nfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XM3  y  a  vdda vdda sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XM4  y  b  vdda vdda sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+.ends
+
+.subckt dly_nand2s a b y vdda vssa
+XM1  y  a  n1   vssa sky130_fd_pr__nfet_01v8 W=4   L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58   $ drives the 20 um ramp switch and its complement
+XM2  n1 b  vssa vssa sky130_fd_pr__nfet_01v8 W=4   L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XM3  y  a  vdda vdda sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ ramp reset takes 0.5 ns, r stays low for 2 ns
+XM4  y  b  vdda vdda sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+.ends
+
+.subckt dly_nand3 a b c y vdda vssa
+XM1  y  a  n1   vssa sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ stack of three
+XM2  n1 b  n2   vssa sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM3  n2 c  vssa vssa sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM4  y  a  vdda vdda sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XM5  y  b  vdda vdda sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XM6  y  c  vdda vdda sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+.ends
+
+.subckt dly_nor2 a b y vdda vssa
+XM1  y  a  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM2  y  b  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM3  y  a  n1   vdda sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ stack of two PMOS
+XM4  n1 b  vdda vdda sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+.ends
+
+.subckt dly_nor3 a b c y vdda vssa
+XM1  y  a  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM2  y  b  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM3  y  c  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM4  y  a  n1   vdda sky130_fd_pr__pfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58   $ stack of three PMOS
+XM5  n1 b  n2   vdda sky130_fd_pr__pfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XM6  n2 c  vdda vdda sky130_fd_pr__pfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+.ends
+
+* rising-edge pulse, about 200 ps wide, active low
+.subckt dly_pulse a en y vdda vssa
+X1   a   d1  vdda vssa dly_inv
+X2   d1  d2  vdda vssa dly_inv
+X3   d2  d3  vdda vssa dly_inv
+XC1  d1  vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2                 $ about 70 ps per stage
+XC2  d2  vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3  d3  vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+X4   a   d3  en  y vdda vssa dly_nand3
+.ends
+
+*------------------------------------------------------------- delay and steering
+
+.subckt tref_delay vdda vssa pd ib_dly tt0 tt1 tt2 tt3 r c start stop arm hit dis_a dis_b
++ lead lag start_r start_m clr
+
+* power-down complement
+Xpdn   pd   pd_n vdda vssa dly_inv
+
+*------------------------------------------------------------- bias
+* Vgs over R: the follower XMB7 copies the lower diode's Vgs onto XR1, so the ramp
+* current is a threshold-like voltage over a poly resistor
+XMB1  ib_dly ib_dly vssa vssa sky130_fd_pr__nfet_01v8 W=3.5 L=1 ad=1.015 as=1.015 pd=7.58 ps=7.58    $ diode for 10 uA, gm/ID about 12
+XMB0  ib_dly pd     vssa vssa sky130_fd_pr__nfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds the mirror gate at its rail in pd
+XMB2  pb     ib_dly vssa vssa sky130_fd_pr__nfet_01v8 W=3.5 L=1 ad=1.015 as=1.015 pd=7.58 ps=7.58    $ 1:1 copy
+XMB3  pb     pb     vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4  L=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMB9  pb     pd_n   vdda vdda sky130_fd_pr__pfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB4  vg2    pb     vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4  L=1   ad=1.16 as=1.16 pd=8.58  ps=8.58    $ 10 uA into the diode stack
+XMB5  vg2    vg2    vs1  vssa sky130_fd_pr__nfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ same density and body bias as XMB7
+XMB6  vs1    vs1    vssa vssa sky130_fd_pr__nfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMB11 vg2    pd     vssa vssa sky130_fd_pr__nfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ turns the follower off in pd
+XMB7  pr     vg2    vr   vssa sky130_fd_pr__nfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ twice XMB5 for 20 uA
+XR1   vr     vssa   vssa sky130_fd_pr__res_high_po w=0.35 l=29                                      $ 30 kohm sets 20 uA from 0.6 V
+XMB8  pr     pr     vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ reference for the ramp source
+XMB10 pr     pd_n   vdda vdda sky130_fd_pr__pfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*------------------------------------------------------------- lead path
+Xrin   r    pd_n rb   vdda vssa dly_nand2s
+
+* ramp stage, 24 x 20 uA steered into the MIM capacitor
+* The source runs into the sink from the discharge start until lead, so ns has settled and the
+* ramp starts at full current when r rises. Without the enable the sink is open and ns floats up.
+XMD1  ns   pr   vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4  L=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58 m=24 $ 480 uA
+XMD2  ramp rb   ns   vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ low VGS keeps XMD1 saturated at ss_1v62_m40
+XMD4  sink rbb  ns   vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ same as XMD2, so ns does not move
+XMD5  sink en   vssa vssa sky130_fd_pr__nfet_01v8 W=4  L=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 0.15 V at 480 uA
+XMD3  ramp rb   vssa vssa sky130_fd_pr__nfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ reset only
+Xrbb   rb   rbb  vdda vssa dly_out
+XC0   ramp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* trim capacitors, 1 x 1 um units switched to vssa
+XCT0  ramp t0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT1a ramp t1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT1b ramp t1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT2a ramp t2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT2b ramp t2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT2c ramp t2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT2d ramp t2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT3a ramp t3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT3b ramp t3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT3c ramp t3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT3d ramp t3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT3e ramp t3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT3f ramp t3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT3g ramp t3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT3h ramp t3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XMT0  t0   tt0  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 5 ps of R C per unit
+XMT1  t1   tt1  vssa vssa sky130_fd_pr__nfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMT2  t2   tt2  vssa vssa sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMT3  t3   tt3  vssa vssa sky130_fd_pr__nfet_01v8 W=4   L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+
+* detector and output buffers
+Xdet   ramp  det  vdda vssa dly_buf
+Xl1    det   l1   vdda vssa dly_inv
+Xstop  l1    pd   en_reset_n vdda vssa dly_nor2
+Xl2    l1    l2   vdda vssa dly_buf
+Xl3    l2    lead vdda vssa dly_out
+
+*------------------------------------------------------------- lag path
+Xcin   c    pd_n cb   vdda vssa dly_nand2s
+XMS1  cs   cb   vdda vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ same gate load as the ramp stage
+XMS2  cs   cb   vssa vssa sky130_fd_pr__nfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+Xcbb   cb   cbb  vdda vssa dly_out
+Xcdet  cs    cdet vdda vssa dly_buf
+Xg1    cdet  g1   vdda vssa dly_inv
+Xgdum  g1    vssa g1_dummy vdda vssa dly_nor2
+Xg2    g1    g2   vdda vssa dly_buf
+Xg3    g2    lag  vdda vssa dly_out
+
+*------------------------------------------------------------- edge steering
+Xhitn  hit   hit_n  vdda vssa dly_inv
+Xarm   arm   hit_n  arm_hit_n vdda vssa dly_nand2
+Xarmp  arm_hit_n armed vdda vssa dly_inv
+
+* first cycle, START and STOP through identical paths
+Xpr    start armed  pulse_r_n vdda vssa dly_pulse
+Xpm    stop  armed  pulse_m_n vdda vssa dly_pulse
+
+* loop cycles, one shared pulse
+Xpa    dis_a pd_n   loop_a_n vdda vssa dly_pulse
+Xpb    dis_b pd_n   loop_b_n vdda vssa dly_pulse
+Xloop  loop_a_n loop_b_n loop   vdda vssa dly_nand2
+Xloopn loop     loop_n   vdda vssa dly_buf
+
+Xsr    pulse_r_n loop_n sr   vdda vssa dly_nand2
+Xsr1   sr    sr1     vdda vssa dly_inv
+Xsr2   sr1   start_r vdda vssa dly_buf
+Xsm    pulse_m_n loop_n sm   vdda vssa dly_nand2
+Xsm1   sm    sm1     vdda vssa dly_inv
+Xsm2   sm1   start_m vdda vssa dly_buf
+
+* ramp source enable, set by the replica discharge start that precedes r, cleared by lead
+* Both start paths carry an identical tap, so the latch loads neither path more than the other.
+Xtapr  sr    tap_r    vdda vssa dly_inv
+Xtapm  sm    tap_m    vdda vssa dly_inv
+Xena   tap_r en_n en       vdda vssa dly_nand2
+Xendum tap_m vdda en_dummy vdda vssa dly_nand2
+Xenb   en    en_reset_n en_n vdda vssa dly_nand2
+
+* clear, loop pulse or idle
+Xidle  arm   dis_a  dis_b idle vdda vssa dly_nor3
+Xidlen idle  idle_n vdda vssa dly_inv
+Xclr   loop_n idle_n clr0  vdda vssa dly_nand2
+Xclr1  clr0  clr1   vdda vssa dly_inv
+Xclr2  clr1  clr    vdda vssa dly_buf
+
+* wire loads (estimated, dropped once drawn)
+Cw_ramp  ramp  vssa 2f
+Cw_cs    cs    vssa 2f
+Cw_ns    ns    vssa 2f
+Cw_loop  loop_n vssa 2f
+.ends
