@@ -85,3 +85,50 @@ The table lists the nine findings of the first review.
      - Slopes, pedestal time and noise were stated at typical only.
      - Each figure is stated per corner.
      - Noise estimates from .noise are not run yet.
+
+2 Findings of the second review
+-------------------------------
+
+The second review worked five cases through the plan by reading. The table gives what the
+circuits and logic do about each, and what was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR1
+     - blocks
+     - With coincident window edges the first-edge gate is faster and the window longer. The
+       zero-interval pedestal carries the stretch, a large residue does not, so the transfer of the
+       time amplifier bends near zero input.
+     - Confirmed in simulation (14 to 19 ps of stretch at tt). Faster first-edge gates reduced it
+       from a larger value. Not fixed.
+     - ``fold_dev_ps`` of the time_amp bench. Listed in signoff/pending.
+   * - SR2
+     - blocks
+     - A second START or STOP edge after the first hit restarts a discharge and spoils the code.
+     - The steering passes START and STOP only while arm is high and hit is low, and the
+       discharge latches are set on edges, so a long pulse cannot restart a discharge.
+     - No bench case with 20 ns pulses or a second START has been added yet.
+   * - SR3
+     - blocks
+     - No row holds the LSB to 5 ps, and an 8 ps reference step can leave it at 5.125 ps.
+     - The transfer and agree benches also print ``ideal_error_lsb``, the worst distance from
+       T / 5 ps - 0.5 without a fit. The reference steps are 3.5 to 7.7 ps, not yet 2.5 ps.
+     - ``ideal_error_lsb`` is printed but not held by a row yet.
+   * - SR4
+     - blocks
+     - With CLK stopped when PD rises, pd never leaves its flop and the analog blocks stay on.
+     - The sequencer asserts pd asynchronously from PD and synchronises only its release.
+     - The power_down bench stops CLK 4 ns before PD rises and runs the sequencer as kit cells.
+   * - SR5
+     - blocks
+     - Intervals well above 320 ps give a mid-scale code, because a late hit reads as a 0.
+     - A missing hit at a read edge makes that bit and every later one a 1.
+     - The logic bench converts 1 ns (code 63) and -100 ps (code 0). No transistor bench applies
+       an out-of-range interval yet.

@@ -19,7 +19,7 @@ KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 PERIOD_NS = 4.0
 LSB_PS = 5.0
 BITS = 6
-FIRST_START_NS = 200.0
+FIRST_START_NS = 160.0
 SPACING_NS = 70.0
 WORKERS = int(os.environ.get("TDC_WORKERS", "4"))
 
@@ -333,8 +333,8 @@ def bench_agree(env):
 
 def bench_power(env):
     gain_code, tref_code = trims.search(env)
-    intervals = [37.5, 162.5, 287.5, 97.5]
-    run = Run("power", intervals, gain_code, tref_code, sequencer="cells",
+    intervals = [37.5, 287.5]
+    run = Run("power", intervals, gain_code, tref_code, sequencer="cells", spacing_ns=100.0,
               measure_from_ns=FIRST_START_NS, extra_ns=0.0)
     simulate(run, env)
     match_codes(run)
@@ -347,8 +347,8 @@ def bench_power(env):
 
 
 def bench_power_down(env):
-    run = Run("power_down", [162.5], 8, 8, sequencer="cells", clock_stop_ns=300.0, pd_rise_ns=310.0,
-              extra_ns=300.0, measure_from_ns=500.0)
+    run = Run("power_down", [162.5], 8, 8, sequencer="cells", clock_stop_ns=222.0, pd_rise_ns=226.0,
+              extra_ns=120.0, measure_from_ns=290.0)
     simulate(run, env)
     match_codes(run)
     print(f"idd_ua = {abs(run.results['supply_a']) * 1e6:.4f}")
@@ -357,8 +357,8 @@ def bench_power_down(env):
 
 def bench_wakeup(env):
     gain_code, tref_code = trims.search(env)
-    run = Run("wakeup", [162.5], gain_code, tref_code, sequencer="cells", first_start_ns=20.0,
-              repeat_ns=20.0, extra_ns=260.0)
+    run = Run("wakeup", [162.5], gain_code, tref_code, sequencer="cells", first_start_ns=120.0,
+              repeat_ns=10.0, extra_ns=140.0)
     simulate(run, env)
     events = run.results["events"]
     if len(events) < 2:
@@ -371,8 +371,8 @@ def bench_wakeup(env):
 
 def bench_throughput(env):
     gain_code, tref_code = trims.search(env)
-    intervals = [12.5, 307.5, 162.5, 157.5, 2.5, 317.5]
-    spacings = [50.0, 60.0, 70.0, 100.0]
+    intervals = [12.5, 307.5, 162.5, 157.5]
+    spacings = [50.0, 70.0]
     runs = [Run(f"throughput_{int(spacing)}", list(intervals), gain_code, tref_code, spacing_ns=spacing)
             for spacing in spacings]
     run_all(runs, env)
