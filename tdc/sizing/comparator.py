@@ -1,18 +1,12 @@
 # ------------------------------------------------------------------
 # comparator.py   device sizes of the crossing comparator
 # ------------------------------------------------------------------
+from tdc.sizing import fet, snap
+
 REFERENCE_CURRENT = 10e-6
 TAIL_CURRENT = 20e-6
 BLEED_CURRENT = 5e-6
 MIN_WIDTH = 0.42
-
-
-def snap(width, grid):
-    return round(round(width / grid) * grid, 2)
-
-
-def fet(width, length):
-    return {"W": width, "L": length}
 
 
 def sizes(tables):

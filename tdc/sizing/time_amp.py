@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 import math
 
+from tdc.sizing import fet, snap
+
 REFERENCE_CURRENT = 10e-6
 CHARGE_CURRENT = 160e-6
 DISCHARGE_CURRENT = 80e-6
@@ -19,14 +21,6 @@ CAPACITANCE_FF = 200.0
 MIM_DENSITY_FF = 2.0
 MIM_EDGE_UM = 0.15
 MIN_WIDTH = 0.42
-
-
-def snap(width, grid):
-    return round(round(width / grid) * grid, 2)
-
-
-def fet(width, length):
-    return {"W": width, "L": length}
 
 
 def sizes(tables):
