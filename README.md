@@ -28,9 +28,9 @@ delay cell, arbiter and amplifier, one bit per 4 ns cycle.
 
 ## 1 Status
 
-Every analog block exists on transistors and the whole circuit runs a conversion at every corner
-with the sequencer acting in ngspice (d_cosim with Icarus, or its synthesised netlist of kit cells
-at transistor level). The codes are not yet correct. The arming resets leave the capacitors at
+Every analog block exists on transistors and the whole circuit runs its conversions at the typical
+and fast corners with the sequencer acting in ngspice (d_cosim with Icarus, or its synthesised netlist of kit cells
+at transistor level). At the slow corner the trim search stops first. The codes are not yet correct. The arming resets leave the capacitors at
 unequal levels, and the amplifier's window stretches when its two edges coincide. Both are
 described under doc/notes/, and every unmet row is listed in signoff/pending.
 
