@@ -8,11 +8,10 @@ bench runs first are not included.
 | Bench | Corner | Runs | Simulated time per run | CPU time per run |
 |-------|--------|------|------------------------|------------------|
 | transfer | tt_1v80_25 | 4 of 8 intervals | 720 ns | 1139 to 1165 s |
-| agree | tt_1v80_25 | 3 of 6 intervals | 580 ns | 1154, 1170 and 397 s |
-| agree | ff_1v98_85 | 3 of 6 intervals | 580 ns | 1169, 1146 and 398 s |
+| agree | tt_1v80_25 | 8, 8 and 2 intervals | 720, 720 and 300 ns | 1154, 1170 and 397 s |
+| agree | ff_1v98_85 | 8, 8 and 2 intervals | 720, 720 and 300 ns | 1169, 1146 and 398 s |
 | wakeup (kit-cell sequencer) | tt_1v80_25, ff_1v98_85 | 1 | 330 ns | over 3200 s, stopped |
 
-The third agree run simulates as long as the other two but took about a third of their CPU time.
-The cause was not looked into. The benches at
+The benches at
 ss_1v62_m40 stopped in their trim search and ran no whole-circuit simulation. The power, power_down
 and throughput runs stopped before writing their record.
