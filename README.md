@@ -48,7 +48,7 @@ figure comes from the schematic with estimated wire loads. The figures are those
 | time_amp_gain | 1.98 to 2.02 | 1.998 at code 0 (tt); 1.310 at code 0 (ff), not met; ss did not run | all | schematic | time_amp |
 | arbiter_offset_sigma | at most 1 ps | 0.476 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
 | bias_startup | at most 100 ns | 53.2 (tt), 73.7 (ss), 45.2 (ff) ns | all | schematic | bias |
-| wakeup_time | at most 200 ns | not measured: with the kit-cell sequencer the runs at tt and ff were stopped after 54 minutes of CPU, and ss stops in the trim search | all | schematic | wakeup |
+| wakeup_time | at most 200 ns | 325.5 ns at tt, not met (RTL sequencer in d_cosim, `signoff sim` of the wakeup bench); with the kit-cell sequencer the runs at tt and ff were stopped after 54 minutes of CPU; ss stops in the trim search | all | schematic | wakeup |
 | power_down_current | at most 1 uA | not measured, the bench failed | ff_1v98_85 | schematic | power_down |
 | active_power | at most 1.5 mW | not measured, the bench failed | tt_1v80_25 | schematic | power |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL in Icarus | logic |
@@ -58,8 +58,8 @@ figure comes from the schematic with estimated wire loads. The figures are those
 
 The power and power-down benches stopped because their deck measures the supply currents without
 saving them, so neither figure exists yet. The wake-up bench now runs the RTL sequencer in d_cosim,
-because the kit-cell netlist made one corner cost more CPU time than the whole CI budget allows, and
-that version has not been run yet. At ss_1v62_m40 the replica comparator of the time
+because the kit-cell netlist made one corner cost more CPU time than the whole CI budget allows. That
+version was run once at tt with `signoff sim`, not yet in a whole sign-off. At ss_1v62_m40 the replica comparator of the time
 amplifier never fired within the bench's transient, so every bench that starts with the trim search
 stopped at that corner.
 
