@@ -131,17 +131,10 @@ def loop_offset(env, code):
     return 0.5 * (values[0] + values[1]) - TARGET_GAIN * 0.5 * (SEARCH_PS[0] + SEARCH_PS[1])
 
 
-def zero_offset(env, code):
-    """C - R for a zero interval, pair A and pair B."""
-    zero_b, zero_a = run_cases(env, code, [(0.0, 0), (0.0, 1)], "zero")
-    return zero_a, zero_b
-
-
 def main():
-    env = {name: os.environ.get(name, "") for name in
-           ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")}
-    if not all(env[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")):
-        raise RuntimeError("not run by signoff")
+    from tdc.whole import environment
+
+    env = environment()
     code, gains = search(env, FIT_PS)
     cases = [(y, 0) for y in FIT_PS] + [(y, 0) for y in FOLD_PS] + [(0.0, 1), (80.0, 1)]
     values = run_cases(env, code, cases, "final")
