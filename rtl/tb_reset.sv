@@ -12,7 +12,7 @@ module tb_reset;
     logic        pd_in = 1'b0;
     logic        hit = 1'b0;
     logic        \bit  = 1'b0;
-    logic [14:0] outputs;
+    logic [12:0] outputs;
     integer      unknown;
 
     sequencer dut (
@@ -21,13 +21,11 @@ module tb_reset;
         .pd_in (pd_in),
         .hit   (hit),
         .\bit  (\bit ),
-        .pd    (outputs[14]),
-        .arm   (outputs[13]),
-        .dis_a (outputs[12]),
-        .dis_b (outputs[11]),
-        .ped_a (outputs[10]),
-        .ped_b (outputs[9]),
-        .ped_m (outputs[8]),
+        .pd    (outputs[12]),
+        .arm   (outputs[11]),
+        .dis_a (outputs[10]),
+        .dis_b (outputs[9]),
+        .ped   (outputs[8]),
         .code  (outputs[7:2]),
         .done  (outputs[1]),
         .ready (outputs[0])
@@ -41,7 +39,7 @@ module tb_reset;
         #(2.5 * PERIOD) rst_n = 1'b1;
         #(4 * PERIOD);
         unknown = 0;
-        for (int i = 0; i < 15; i++)
+        for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown = unknown + 1;
         $display("unknown_outputs = %0d", unknown);
         $finish;

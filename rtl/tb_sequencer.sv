@@ -5,10 +5,12 @@
 
 module tb_sequencer;
 
-    localparam int  WAKE_COUNT = 28;
-    localparam real PERIOD     = 4.0;
-    localparam real LSB_PS     = 5.0;
-    localparam int  DONE_LIMIT = 16;    // clock periods from STOP to DONE
+    localparam int  WAKE_COUNT  = 28;
+    localparam int  PED_PERIODS = 8;
+    localparam real PERIOD      = 4.0;
+    localparam real LSB_PS      = 5.0;
+    localparam int  START_LIMIT = 8;     // clock periods from STOP to the first loop edge
+    localparam int  IDLE_CHECK  = 20;    // periods armed with no conversion expected
 
     logic       clk = 1'b0;
     logic       clock_on = 1'b1;
@@ -22,9 +24,7 @@ module tb_sequencer;
     logic       arm;
     logic       dis_a;
     logic       dis_b;
-    logic       ped_a;
-    logic       ped_b;
-    logic       ped_m;
+    logic       ped;
     logic [5:0] code;
     logic       done;
     logic       ready;
@@ -33,7 +33,12 @@ module tb_sequencer;
     integer conversions = 0;
     integer dis_a_edges = 0;
     integer dis_b_edges = 0;
+    integer pedestal_hits = 0;
+    real    stop_time = 0.0;
+    real    done_time = 0.0;
+    real    last_done = -1.0;
     real    slowest = 0.0;
+    real    fastest_repeat = 1.0e9;
 
     // ---------------------------------------------------------------
     // device and core
@@ -48,9 +53,7 @@ module tb_sequencer;
         .arm   (arm),
         .dis_a (dis_a),
         .dis_b (dis_b),
-        .ped_a (ped_a),
-        .ped_b (ped_b),
-        .ped_m (ped_m),
+        .ped   (ped),
         .code  (code),
         .done  (done),
         .ready (ready)
@@ -61,9 +64,7 @@ module tb_sequencer;
         .arm   (arm),
         .dis_a (dis_a),
         .dis_b (dis_b),
-        .ped_a (ped_a),
-        .ped_b (ped_b),
-        .ped_m (ped_m),
+        .ped   (ped),
         .start (start),
         .stop  (stop),
         .hit   (hit),
@@ -101,17 +102,25 @@ module tb_sequencer;
     // ---------------------------------------------------------------
     always @(negedge clk)
         if (rst_n) begin
-            if (dis_a && dis_b)                      fail("dis_a and dis_b both high");
-            if (arm !== ready)                       fail("arm and ready differ");
-            if ((ped_a | ped_b | ped_m) && (arm | dis_a | dis_b))
-                                                     fail("pedestal during a conversion");
-            if ((ped_a + ped_b + ped_m) > 1)         fail("two pedestals at once");
-            if (pd && (arm | dis_a | dis_b | ped_a | ped_b | ped_m))
-                                                     fail("core driven in power-down");
+            if (dis_a && dis_b)                fail("dis_a and dis_b both high");
+            if (ready && (!arm || ped))        fail("ready without arm, or with ped");
+            if (arm && !ready && !ped)         fail("arm high outside the arming period without ready");
+            if ((ped | arm) && (dis_a | dis_b)) fail("ped or arm high during a loop cycle");
+            if (done && ready)                 fail("done and ready both high");
+            if (pd && (arm | ped | dis_a | dis_b | ready))
+                                               fail("core driven in power-down");
         end
 
     always @(posedge dis_a) dis_a_edges = dis_a_edges + 1;
     always @(posedge dis_b) dis_b_edges = dis_b_edges + 1;
+    always @(posedge hit) if (ped) pedestal_hits = pedestal_hits + 1;
+
+    always @(posedge done) begin
+        done_time = $realtime;
+        if (last_done >= 0.0 && done_time - last_done < fastest_repeat)
+            fastest_repeat = done_time - last_done;
+        last_done = done_time;
+    end
 
     // ---------------------------------------------------------------
     // power-down release
@@ -134,95 +143,126 @@ module tb_sequencer;
             end
         join
         if (edges != 2) fail($sformatf("pd fell after %0d edges, expected 2", edges));
+        last_done = -1.0;
     endtask
 
     // ---------------------------------------------------------------
-    // arming order
+    // wake-up order
     // ---------------------------------------------------------------
-    // Samples on falling edges from the edge that ends the wait. With no
-    // wait the first sample is taken at once.
-    task automatic check_arming(input integer idle, input bit done_expected);
-        logic [4:0] expected;
-        logic [4:0] seen;
-        for (int k = 1; k <= idle + 7; k++) begin
-            if (k > 1 || idle > 0) @(negedge clk);
-            case (k - idle)
-                1:       expected = 5'b10000;
-                3:       expected = 5'b01000;
-                5:       expected = 5'b00100;
-                7:       expected = 5'b00011;
-                default: expected = 5'b00000;
-            endcase
-
-            // resets of both pairs repeated at the end of the wake count
-            if (idle >= 12 && k >= idle - 12 && k <= idle - 2) begin
-                if ((k - idle + 12) % 4 == 0) expected = 5'b01000;
-                if ((k - idle + 12) % 4 == 2) expected = 5'b10000;
-            end
-            seen = {ped_a, ped_b, ped_m, arm, ready};
-            if (seen !== expected)
-                fail($sformatf("arming period %0d: ped_a ped_b ped_m arm ready = %b, expected %b",
-                               k, seen, expected));
-            if (k - idle < 7 && done !== done_expected)
-                fail($sformatf("done = %b during arming, expected %b", done, done_expected));
-            if (k - idle == 7 && done !== 1'b0) fail("done still high once armed");
+    // Called as pd falls. Sample j is taken on the falling edge of the
+    // period that starts j edges later.
+    task automatic check_wake(input bit done_expected);
+        logic [3:0] expected;
+        logic [3:0] seen;
+        for (int j = 0; j <= WAKE_COUNT + 1; j++) begin
+            @(negedge clk);
+            if (j < WAKE_COUNT - PED_PERIODS) expected = {3'b000, done_expected};
+            else if (j < WAKE_COUNT)          expected = {3'b100, done_expected};
+            else if (j == WAKE_COUNT)         expected = {3'b110, done_expected};
+            else                              expected = 4'b0110;
+            seen = {ped, arm, ready, done};
+            if (seen !== expected || dis_a || dis_b)
+                fail($sformatf("wake period %0d: ped arm ready done = %b, expected %b",
+                               j, seen, expected));
         end
     endtask
 
     // ---------------------------------------------------------------
     // one conversion
     // ---------------------------------------------------------------
-    real stop_time;
-
-    task automatic launch(input real interval_ps, input real phase);
+    // START and STOP are width ns wide. With second set, START rises once
+    // more 6 ns after STOP.
+    task automatic launch(input real interval_ps, input real phase, input real width,
+                          input bit second);
+        real start_delay;
+        real stop_delay;
         if (ready !== 1'b1) fail("interval launched while not ready");
         @(posedge clk);
         #(phase);
         dis_a_edges = 0;
         dis_b_edges = 0;
+        start_delay = interval_ps < 0.0 ? -interval_ps / 1000.0 : 0.0;
+        stop_delay  = interval_ps > 0.0 ? interval_ps / 1000.0 : 0.0;
+        stop_time   = $realtime + stop_delay;
         fork
             begin
-                #(interval_ps < 0.0 ? -interval_ps / 1000.0 : 0.0);
+                #(start_delay) start = 1'b1;
+                #(width) start = 1'b0;
+            end
+            begin
+                #(stop_delay) stop = 1'b1;
+                #(width) stop = 1'b0;
+            end
+            if (second) begin
+                #(stop_delay + 6.0);
+                if (start) fail("second START overlaps the first");
                 start = 1'b1;
                 #1.0 start = 1'b0;
             end
-            begin
-                #(interval_ps > 0.0 ? interval_ps / 1000.0 : 0.0);
-                stop = 1'b1;
-                stop_time = $realtime;
-                #1.0 stop = 1'b0;
-            end
-        join
+        join_none
     endtask
 
-    task automatic convert(input real interval_ps, input real phase);
+    // Loop and re-arming order from the first loop edge, one row per period.
+    // Columns are ped, arm, dis_a, dis_b, ready and done.
+    function automatic logic [5:0] loop_order(input integer period);
+        case (period)
+            0, 2, 4: return 6'b000100;
+            1, 3:    return 6'b001000;
+            5:       return 6'b100000;
+            6:       return 6'b110001;
+            default: return 6'b010010;
+        endcase
+    endfunction
+
+    task automatic convert(input real interval_ps, input real phase,
+                           input real width = 1.0, input bit second = 1'b0);
         integer expected;
         integer periods;
+        logic [5:0] seen;
+        logic [5:0] result;
         expected = expected_code(interval_ps);
-        launch(interval_ps, phase);
+        launch(interval_ps, phase, width, second);
+        conversions = conversions + 1;
 
         periods = 0;
-        while (done !== 1'b1 && periods < DONE_LIMIT) begin
+        while (dis_b !== 1'b1 && periods < START_LIMIT) begin
             @(negedge clk);
             periods = periods + 1;
         end
-        conversions = conversions + 1;
-
-        if (done !== 1'b1) begin
-            fail($sformatf("T = %0.1f ps: no done within %0d periods", interval_ps, DONE_LIMIT));
+        if (dis_b !== 1'b1) begin
+            fail($sformatf("T = %0.1f ps: no loop within %0d periods", interval_ps, START_LIMIT));
             return;
         end
-        if (code !== expected[5:0])
-            fail($sformatf("T = %0.1f ps: code %0d, expected %0d", interval_ps, code, expected));
+
+        for (int k = 0; k < 8; k++) begin
+            if (k > 0) @(negedge clk);
+            seen = {ped, arm, dis_a, dis_b, ready, done};
+            if (seen !== loop_order(k))
+                fail($sformatf("T = %0.1f ps, loop period %0d: ped arm dis_a dis_b ready done = %b, expected %b",
+                               interval_ps, k, seen, loop_order(k)));
+            if (k == 6 && code !== expected[5:0])
+                fail($sformatf("T = %0.1f ps: code %0d, expected %0d", interval_ps, code, expected));
+            if (k == 7 && code !== result)
+                fail($sformatf("T = %0.1f ps: code changed at the arming", interval_ps));
+            result = code;
+        end
+
         if (dis_a_edges != 2 || dis_b_edges != 3)
             fail($sformatf("T = %0.1f ps: %0d dis_a and %0d dis_b pulses, expected 2 and 3",
                            interval_ps, dis_a_edges, dis_b_edges));
-        if ($realtime - stop_time > slowest) slowest = $realtime - stop_time;
-        if ($realtime - stop_time > 50.0)
+        if (done_time - stop_time > slowest) slowest = done_time - stop_time;
+        if (done_time - stop_time > 50.0)
             fail($sformatf("T = %0.1f ps: conversion took %0.1f ns", interval_ps,
-                           $realtime - stop_time));
+                           done_time - stop_time));
+    endtask
 
-        check_arming(0, 1'b1);
+    // Armed with no conversion for a while, as after a lost pair of edges
+    task automatic check_idle(input string reason);
+        dis_a_edges = 0;
+        dis_b_edges = 0;
+        cycles(IDLE_CHECK);
+        if (ready !== 1'b1 || arm !== 1'b1 || dis_a_edges != 0 || dis_b_edges != 0)
+            fail($sformatf("%s started a conversion", reason));
     endtask
 
     // ---------------------------------------------------------------
@@ -238,12 +278,13 @@ module tb_sequencer;
         if (pd !== 1'b1) fail("pd low during reset");
         rst_n = 1'b1;
         check_release();
-        check_arming(WAKE_COUNT, 1'b0);
+        check_wake(1'b0);
 
-        // code centres and range ends
+        // code centres and range ends, back to back
         for (int n = 0; n < 64; n++) intervals.push_back((n + 0.5) * LSB_PS);
+        intervals.push_back(470.0);
         intervals.push_back(1000.0);
-        intervals.push_back(-100.0);
+        intervals.push_back(-150.0);
         intervals.push_back(0.0);
         intervals.push_back(320.0);
         index = 0;
@@ -252,34 +293,72 @@ module tb_sequencer;
             index = index + 1;
         end
 
+        // second START and long pulses
+        convert(37.5, 0.9, 1.0, 1'b1);
+        convert(162.5, 2.1, 1.0, 1'b1);
+        convert(292.5, 3.3, 1.0, 1'b1);
+        convert(87.5, 0.5, 20.0);
+        convert(237.5, 1.7, 20.0);
+        convert(-150.0, 2.5, 20.0);
+        convert(470.0, 1.1, 20.0);
+
         // no hit in the first cycle
         cycles(200);
         if (ready !== 1'b1 || arm !== 1'b1 || dis_a || dis_b) fail("armed state left without a hit");
         convert(157.5, 1.0);
 
+        // pedestal firing the arbiter in the core
+        core.unmasked = 1'b1;
+        pedestal_hits = 0;
+        convert(132.5, 1.4);
+        check_idle("hit during the arming pedestal");
+        core.unmasked = 1'b0;
+        if (pedestal_hits == 0) fail("core raised no hit during the pedestal");
+        convert(132.5, 1.4);
+
+        // hit cleared late after ped rises
+        core.mask_delay = 6.0;
+        convert(212.5, 0.6);
+        check_idle("late-cleared hit");
+        core.mask_delay = 0.3;
+        convert(212.5, 0.6);
+
         // power-down in cycle 3
-        launch(82.5, 1.0);
+        launch(82.5, 1.0, 1.0, 1'b0);
         @(posedge dis_a);
         #1.0 pd_in = 1'b1;
         #0.1;
         if (pd !== 1'b1) fail("pd not raised at once in a conversion");
-        if (arm || dis_a || dis_b) fail("conversion not stopped by PD");
+        if (arm || ped || dis_a || dis_b || ready) fail("conversion not stopped by PD");
         cycles(10);
         if (done !== 1'b0) fail("done raised by an aborted conversion");
         #1.0 pd_in = 1'b0;
         check_release();
-        check_arming(WAKE_COUNT, 1'b0);
-        launch(82.5, 2.0);
-        @(posedge done);
+        check_wake(1'b0);
+        convert(82.5, 2.0);
 
-        // power-down with the clock stopped, code kept
+        // power-down after ped rises, before the finish edge
+        launch(17.5, 1.0, 1.0, 1'b0);
+        @(posedge ped);
+        #1.0 pd_in = 1'b1;
+        #0.1;
+        if (arm || ped || dis_a || dis_b || ready) fail("pair resets not stopped by PD");
+        cycles(5);
+        if (done !== 1'b0 || code !== 6'd16) fail("aborted conversion changed the result");
+        #1.0 pd_in = 1'b0;
+        check_release();
+        check_wake(1'b0);
+
+        // power-down in the arming period with the clock stopped, code kept
+        launch(82.5, 2.0, 1.0, 1'b0);
+        @(posedge done);
         cycles(1);
         clock_on = 1'b0;
         #(10 * PERIOD);
         pd_in = 1'b1;
         #0.1;
         if (pd !== 1'b1) fail("pd not raised with the clock stopped");
-        if (arm || ready) fail("still armed in power-down");
+        if (arm || ped || ready) fail("still armed in power-down");
         if (done !== 1'b1 || code !== 6'd16) fail("result lost in power-down");
         #(5 * PERIOD);
         pd_in = 1'b0;
@@ -287,24 +366,25 @@ module tb_sequencer;
         if (pd !== 1'b1) fail("pd released without a clock");
         #1.0 clock_on = 1'b1;
         check_release();
-        check_arming(WAKE_COUNT, 1'b1);
+        check_wake(1'b1);
         convert(302.5, 0.7);
 
         // reset while armed
         #1.0 rst_n = 1'b0;
         #0.1;
-        if (pd !== 1'b1 || done !== 1'b0 || code !== 6'd0 || arm) fail("reset not applied at once");
+        if (pd !== 1'b1 || done !== 1'b0 || code !== 6'd0 || arm || ped) fail("reset not applied at once");
         cycles(3);
         #1.0 rst_n = 1'b1;
         check_release();
-        check_arming(WAKE_COUNT, 1'b0);
+        check_wake(1'b0);
         convert(242.5, 1.6);
 
         cycles(4);
         if (core.protocol_errors != 0)
             fail($sformatf("%0d core protocol errors", core.protocol_errors));
         $display("conversions = %0d", conversions);
-        $display("slowest conversion = %0.1f ns", slowest);
+        $display("slowest_conversion_ns = %0.1f", slowest);
+        $display("back_to_back_period_ns = %0.1f", fastest_repeat);
         $display("failures = %0d", failures);
         $finish;
     end

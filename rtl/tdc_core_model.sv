@@ -13,14 +13,18 @@ module tdc_core_model #(
     input  logic arm,
     input  logic dis_a,
     input  logic dis_b,
-    input  logic ped_a,
-    input  logic ped_b,
-    input  logic ped_m,
+    input  logic ped,
     input  logic start,
     input  logic stop,
     output logic hit,
     output logic \bit
 );
+
+    // Fault options, set by the testbench. mask_delay is the time from ped
+    // rising to the cleared hit and bit latches. With unmasked set, the
+    // arming pedestal fires the arbiter and raises hit until ped falls.
+    real    mask_delay;
+    bit     unmasked;
 
     real    residue;
     real    start_time;
@@ -28,18 +32,22 @@ module tdc_core_model #(
     bit     start_seen;
     bit     stop_seen;
     bit     pending;
+    bit     stale;
     integer ticket;
     integer protocol_errors;
     integer pedestals;
     integer cycles;
 
     initial begin
+        mask_delay      = 0.3;
+        unmasked        = 1'b0;
         hit             = 1'b0;
         \bit            = 1'b0;
         residue         = 0.0;
         start_seen      = 1'b0;
         stop_seen       = 1'b0;
         pending         = 1'b0;
+        stale           = 1'b0;
         ticket          = 0;
         protocol_errors = 0;
         pedestals       = 0;
@@ -62,6 +70,7 @@ module tdc_core_model #(
     task automatic clear_latch();
         ticket  = ticket + 1;
         pending = 1'b0;
+        stale   = 1'b0;
         hit     = 1'b0;
         \bit    = 1'b0;
     endtask
@@ -83,16 +92,61 @@ module tdc_core_model #(
         join_none
     endtask
 
-    always @(pd or arm or dis_a or dis_b)
-        if (pd || (!arm && !dis_a && !dis_b)) begin
-            clear_latch();
-            start_seen = 1'b0;
-            stop_seen  = 1'b0;
+    always @(posedge pd) begin
+        clear_latch();
+        start_seen = 1'b0;
+        stop_seen  = 1'b0;
+    end
+
+    // ---------------------------------------------------------------
+    // pair resets and arming pedestal
+    // ---------------------------------------------------------------
+    // A result still on its way when ped rises is dropped at once, but the
+    // latches themselves clear only mask_delay later.
+    always @(posedge ped) begin
+        integer mine;
+        if (dis_a || dis_b) protocol_errors = protocol_errors + 1;
+        ticket  = ticket + 1;
+        pending = 1'b0;
+        mine    = ticket;
+        #(mask_delay);
+        if (ticket == mine && ped) begin
+            hit  = 1'b0;
+            \bit = 1'b0;
         end
+    end
+
+    always @(posedge arm) begin
+        if (pd || !ped || dis_a || dis_b) protocol_errors = protocol_errors + 1;
+        pedestals  = pedestals + 1;
+        start_seen = 1'b0;
+        stop_seen  = 1'b0;
+        if (unmasked) begin
+            #(HIT_DELAY);
+            if (ped) begin
+                stale = 1'b1;
+                \bit  = 1'b1;
+                hit   = 1'b1;
+            end
+        end
+    end
+
+    always @(negedge ped) begin
+        #(mask_delay);
+        if (stale) begin
+            stale = 1'b0;
+            hit   = 1'b0;
+            \bit  = 1'b0;
+        end
+    end
 
     // ---------------------------------------------------------------
     // first cycle
     // ---------------------------------------------------------------
+    function automatic bit accepting();
+        return !pd && arm && !ped && !hit;
+    endfunction
+
     task automatic first_cycle();
         if (start_seen && stop_seen) begin
             residue = (stop_time - start_time) - TREF;
@@ -102,14 +156,14 @@ module tdc_core_model #(
     endtask
 
     always @(posedge start)
-        if (!pd && arm && !hit && !start_seen) begin
+        if (accepting() && !start_seen) begin
             start_time = $realtime;
             start_seen = 1'b1;
             first_cycle();
         end
 
     always @(posedge stop)
-        if (!pd && arm && !hit && !stop_seen) begin
+        if (accepting() && !stop_seen) begin
             stop_time = $realtime;
             stop_seen = 1'b1;
             first_cycle();
@@ -119,7 +173,7 @@ module tdc_core_model #(
     // loop cycles
     // ---------------------------------------------------------------
     always @(posedge dis_a or posedge dis_b) begin
-        if (pd || (dis_a && dis_b)) protocol_errors = protocol_errors + 1;
+        if (pd || ped || (dis_a && dis_b)) protocol_errors = protocol_errors + 1;
 
         // A window that never closed left the new pair without a residue, so
         // the next bit is garbage. The sequencer must not trust it.
@@ -129,15 +183,6 @@ module tdc_core_model #(
         residue = GAIN * magnitude(residue) - TREF;
         cycles  = cycles + 1;
         answer(HIT_DELAY + positive(residue), residue);
-    end
-
-    // ---------------------------------------------------------------
-    // pedestal slots
-    // ---------------------------------------------------------------
-    always @(posedge ped_a or posedge ped_b or posedge ped_m) begin
-        if (pd || arm || dis_a || dis_b) protocol_errors = protocol_errors + 1;
-        if ((ped_a + ped_b + ped_m) != 1) protocol_errors = protocol_errors + 1;
-        pedestals = pedestals + 1;
     end
 
 endmodule

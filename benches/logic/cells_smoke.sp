@@ -19,7 +19,7 @@ RHIT  hit_s hit 50
 RBIT  bit_s bit 50
 
 * sequencer
-XSEQ  clk rst_n pd_in hit bit pd arm dis_a dis_b ped_a ped_b ped_m
+XSEQ  clk rst_n pd_in hit bit pd arm dis_a dis_b ped
 +     code0 code1 code2 code3 code4 code5 done ready vdd 0 sequencer_cells
 
 * loads, about the core's gates
@@ -27,23 +27,27 @@ CPD   pd    0 50f
 CARM  arm   0 20f
 CDA   dis_a 0 20f
 CDB   dis_b 0 20f
-CPA   ped_a 0 20f
-CPB   ped_b 0 20f
-CPM   ped_m 0 20f
+CPE   ped   0 20f
 CRD   ready 0 20f
 
 .control
 set num_threads=1
-save vdd clk rst_n pd ped_a ped_b ped_m arm ready
+save vdd clk rst_n pd ped arm ready
 tran 20p 160n
-meas tran pd_fall   when v(pd)=vdd/2    fall=1
-meas tran ped_a_rise when v(ped_a)=vdd/2 rise=1
-meas tran arm_rise  when v(arm)=vdd/2   rise=1
+meas tran pd_fall    when v(pd)=vdd/2    fall=1
+meas tran ped_rise   when v(ped)=vdd/2   rise=1
+meas tran arm_rise   when v(arm)=vdd/2   rise=1
+meas tran ready_rise when v(ready)=vdd/2 rise=1
+meas tran ped_fall   when v(ped)=vdd/2   fall=1
 let pd_fall_ns    = pd_fall * 1e9
-let ped_a_rise_ns = ped_a_rise * 1e9
+let ped_rise_ns   = ped_rise * 1e9
 let arm_rise_ns   = arm_rise * 1e9
+let ready_rise_ns = ready_rise * 1e9
+let ped_fall_ns   = ped_fall * 1e9
 echo "pd_fall_ns = $&pd_fall_ns"
-echo "ped_a_rise_ns = $&ped_a_rise_ns"
+echo "ped_rise_ns = $&ped_rise_ns"
 echo "arm_rise_ns = $&arm_rise_ns"
+echo "ready_rise_ns = $&ready_rise_ns"
+echo "ped_fall_ns = $&ped_fall_ns"
 .endc
 .end

@@ -26,11 +26,11 @@ RBIT  bit_s bit   50
 
 aseq_in  [clk rst_n pd_in hit bit] [clk_d rst_n_d pd_in_d hit_d bit_d] seq_in
 aseq     [clk_d rst_n_d pd_in_d hit_d bit_d]
-+        [pd_d arm_d dis_a_d dis_b_d ped_a_d ped_b_d ped_m_d
++        [pd_d arm_d dis_a_d dis_b_d ped_d
 +         code5_d code4_d code3_d code2_d code1_d code0_d done_d ready_d] seq_rtl
-aseq_out [pd_d arm_d dis_a_d dis_b_d ped_a_d ped_b_d ped_m_d
+aseq_out [pd_d arm_d dis_a_d dis_b_d ped_d
 +         code5_d code4_d code3_d code2_d code1_d code0_d done_d ready_d]
-+        [pd_a arm_a dis_a_a dis_b_a ped_a_a ped_b_a ped_m_a
++        [pd_a arm_a dis_a_a dis_b_a ped_a
 +         code5_a code4_a code3_a code2_a code1_a code0_a done_a ready_a] seq_out
 
 * output buffers
@@ -38,9 +38,7 @@ XBPD  pd_a    0 0 vdd vdd pd    sky130_fd_sc_hd__buf_2
 XBARM arm_a   0 0 vdd vdd arm   sky130_fd_sc_hd__buf_2
 XBDA  dis_a_a 0 0 vdd vdd dis_a sky130_fd_sc_hd__buf_2
 XBDB  dis_b_a 0 0 vdd vdd dis_b sky130_fd_sc_hd__buf_2
-XBPA  ped_a_a 0 0 vdd vdd ped_a sky130_fd_sc_hd__buf_2
-XBPB  ped_b_a 0 0 vdd vdd ped_b sky130_fd_sc_hd__buf_2
-XBPM  ped_m_a 0 0 vdd vdd ped_m sky130_fd_sc_hd__buf_2
+XBPE  ped_a   0 0 vdd vdd ped   sky130_fd_sc_hd__buf_2
 XBC0  code0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 XBC1  code1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 XBC2  code2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
@@ -55,19 +53,20 @@ CPD   pd    0 50f
 CARM  arm   0 20f
 CDA   dis_a 0 20f
 CDB   dis_b 0 20f
-CPA   ped_a 0 20f
-CPB   ped_b 0 20f
-CPM   ped_m 0 20f
+CPE   ped   0 20f
 CDN   done  0 10f
 CRD   ready 0 10f
 
 .control
 set num_threads=1
-save vdd clk pd arm dis_a dis_b ped_a done code0 code1 code2 code3 code4 code5
+save vdd clk pd arm dis_a dis_b ped ready done code0 code1 code2 code3 code4 code5
 tran 10p 200n
 meas tran pd_fall    when v(pd)=vdd/2    fall=1
-meas tran ped_a_rise when v(ped_a)=vdd/2 rise=1
+meas tran ped_rise   when v(ped)=vdd/2   rise=1
 meas tran arm_rise   when v(arm)=vdd/2   rise=1
+meas tran ready_rise when v(ready)=vdd/2 rise=1
+meas tran ped_fall   when v(ped)=vdd/2   fall=1
+meas tran ped_again  when v(ped)=vdd/2   rise=2
 meas tran dis_b_rise when v(dis_b)=vdd/2 rise=1
 meas tran done_rise  when v(done)=vdd/2  rise=1
 let clock_to_dis_ps = (dis_b_rise - 170n) * 1e12
@@ -79,12 +78,18 @@ foreach index 0 1 2 3 4 5
   let weight = weight * 2
 end
 let pd_fall_ns    = pd_fall * 1e9
-let ped_a_rise_ns = ped_a_rise * 1e9
+let ped_rise_ns   = ped_rise * 1e9
 let arm_rise_ns   = arm_rise * 1e9
+let ready_rise_ns = ready_rise * 1e9
+let ped_fall_ns   = ped_fall * 1e9
+let ped_again_ns  = ped_again * 1e9
 let done_rise_ns  = done_rise * 1e9
 echo "pd_fall_ns = $&pd_fall_ns"
-echo "ped_a_rise_ns = $&ped_a_rise_ns"
+echo "ped_rise_ns = $&ped_rise_ns"
 echo "arm_rise_ns = $&arm_rise_ns"
+echo "ready_rise_ns = $&ready_rise_ns"
+echo "ped_fall_ns = $&ped_fall_ns"
+echo "ped_again_ns = $&ped_again_ns"
 echo "clock_to_dis_ps = $&clock_to_dis_ps"
 echo "done_rise_ns = $&done_rise_ns"
 echo "code = $&code"

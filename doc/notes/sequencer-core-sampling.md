@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-In the loop cycles the sequencer reads hit and bit on the rising edge that also starts the next discharge. Both inputs go only to the D pins of two flops (the first hit synchroniser stage and a bit sample flop), and the reflected-to-binary step uses those samples one edge later. The code therefore appears one period after g6 is read, and DONE rises on the edge that also raises ped_a for re-arming.
+In the loop cycles the sequencer reads hit and bit on the rising edge that also starts the next discharge. Both inputs go only to the D pins of two flops (the first hit synchroniser stage and a bit sample flop), and the reflected-to-binary step uses those samples one edge later. The code therefore appears one period after g6 is read, and DONE rises on the edge that also raises arm for the next arming.
 
 ## 2 Failure met
 

@@ -10,4 +10,4 @@ With the sticky part of the rule removed from rtl/sequencer.sv, the testbench st
 
 ## 3 Fix
 
-The model now gives the next pair a zero residue when a discharge starts while the previous result is still pending, so its next bit is 0. With the sticky part removed the testbench reports one failure (T = 1000 ps gives code 56 instead of 63), and with the rule in place it reports none.
+The model now gives the next pair a zero residue when a discharge starts while the previous result is still pending, so its next bit is 0. The testbench converts 470 ps, 1 ns and -150 ps, both with 1 ns and with 20 ns START and STOP pulses. On a copy of the tree with tests/faults/overflow_not_sticky.patch applied, benches/logic/run_logic.sh reported failures = 5 (470 ps gives 62, 1000 ps gives 56 and -150 ps gives 1), and on the unpatched RTL it reports failures = 0.
