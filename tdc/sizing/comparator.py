@@ -1,43 +1,60 @@
 # ------------------------------------------------------------------
 # comparator.py   device sizes of the crossing comparator
 # ------------------------------------------------------------------
+from math import sqrt
+
 from tdc.sizing import fet, snap
 
 REFERENCE_CURRENT = 10e-6
-TAIL_CURRENT = 20e-6
-BLEED_CURRENT = 5e-6
+DIODE_SHARE = 0.25
+TAIL_CURRENT = 21e-6
 MIN_WIDTH = 0.42
+MIN_LENGTH = 0.15
+OUTPUT_LOAD_FF = 23.0
+OUTPUT_DELAY_PS = 45.0
+PB_CAPACITANCE = 0.128e-12
+
+# The 1 um PMOS diode runs at about half the density of the 5 um table
+# device, so the tail ratio comes from simulation, not from the table.
+TAIL_RATIO = 20
 
 
 def sizes(tables):
     result = {}
 
-    # bias diode and its copies
+    # bias diode and the PMOS diode it feeds
     diode = snap(REFERENCE_CURRENT / tables.current_density("nfet_01v8", gm_id=9.5, length=1.0), 1.0)
     result["XM1"] = fet(diode, 1.0)
-    result["XM3"] = fet(diode * TAIL_CURRENT / REFERENCE_CURRENT, 1.0)
-    result["XM15"] = fet(diode * BLEED_CURRENT / REFERENCE_CURRENT, 1.0)
-    result["XM16"] = fet(diode * BLEED_CURRENT / REFERENCE_CURRENT, 1.0)
+    result["XM3"] = fet(diode * DIODE_SHARE, 1.0)
+    pdiode_current = REFERENCE_CURRENT * DIODE_SHARE
+    pdiode = snap(pdiode_current / tables.current_density("pfet_01v8", gm_id=10.0, length=0.5), 0.5)
+    result["XM4"] = fet(pdiode, 0.5)
+    side = snap(sqrt(PB_CAPACITANCE / tables.mim_density), 1.0)
+    result["XC1"] = fet(side, side)
 
-    # input pair, lvt in weak inversion for gain and headroom at ss
-    pair = snap(TAIL_CURRENT / 2 / tables.current_density("nfet_01v8_lvt", gm_id=17.5, length=0.5), 1.0)
-    result["XM4"] = fet(pair, 0.5)
-    result["XM5"] = fet(pair, 0.5)
+    # tail and input pair, lvt for headroom at ss
+    result["XM6"] = fet(pdiode * TAIL_RATIO, 0.5)
+    pair = snap(TAIL_CURRENT / 2 / tables.current_density("pfet_01v8_lvt", gm_id=9.0, length=0.35), 1.0)
+    result["XM7"] = fet(pair, 0.35)
+    result["XM8"] = fet(pair, 0.35)
 
-    # diode loads at high density keep the first-stage poles fast
-    load_current = TAIL_CURRENT / 2 + BLEED_CURRENT
-    load = snap(load_current / tables.current_density("pfet_01v8_lvt", gm_id=4.0, length=0.35), 0.5)
-    result["XM6"] = fet(load, 0.35)
-    result["XM7"] = fet(load, 0.35)
+    # mirror load in weak inversion
+    mirror = snap(TAIL_CURRENT / 2 / tables.current_density("nfet_01v8_lvt", gm_id=14.0, length=MIN_LENGTH), MIN_WIDTH)
+    result["XM9"] = fet(mirror, MIN_LENGTH)
+    result["XM10"] = fet(mirror, MIN_LENGTH)
 
-    # second stage mirrors the loads 1.5 to 1
-    result["XM10"] = fet(1.5 * load, 0.35)
-    result["XM11"] = fet(1.5 * load, 0.35)
-    result["XM12"] = fet(0.5, 0.5)
-    result["XM13"] = fet(0.5, 0.5)
+    # output stage, skewed for the rising edge
+    output = next(width for width in (0.42, 0.65, 1.0, 2.0, 4.0)
+                  if tables.inverter_delay(width, OUTPUT_LOAD_FF) <= OUTPUT_DELAY_PS)
+    result["XM14"] = fet(output, MIN_LENGTH)
+    result["XM13"] = fet(snap(2.5 * output, 0.5), MIN_LENGTH)
+    result["XM12"] = fet(snap(3.2 * result["XM13"]["W"], 1.0), MIN_LENGTH)
+    result["XI4"] = {"WN": snap(output / 2.4, MIN_WIDTH), "WP": 2 * snap(output / 2.4, MIN_WIDTH)}
+    result["XI3"] = {"WN": MIN_WIDTH, "WP": MIN_WIDTH}
+    result["XI2"] = {"WN": 2 * MIN_WIDTH, "WP": MIN_WIDTH}
 
     # power-down pulls
-    for name in ("XM2", "XM8", "XM9", "XM14"):
-        result[name] = fet(MIN_WIDTH, 0.15)
+    for name in ("XM2", "XM5", "XM11"):
+        result[name] = fet(MIN_WIDTH, MIN_LENGTH)
 
     return result
