@@ -1,84 +1,55 @@
 # ------------------------------------------------------------------
-# time_amp.py   device sizes of the dual-slope time amplifier
+# time_amp.py   device sizes of the per-edge time amplifier
 # ------------------------------------------------------------------
-import math
-
 from tdc.sizing import fet, snap
 
 REFERENCE_CURRENT = 10e-6
-CHARGE_CURRENT = 160e-6
-DISCHARGE_CURRENT = 80e-6
-# The mirror node under the discharge switch rides on the capacitor, so the
-# discharge sees more capacitance than the charge. At the plain 2:1 ratio the
-# time_amp runs at tt gave a gain of 1.56; the slices are scaled to put 2.00
-# near the middle of the trim.
-DISCHARGE_SCALE = 0.78
-LEG_GM_ID = 11.0
-CASCODE_BIAS_RATIO = 5
-TRIM_STEP = 0.0096
-TRIM_CODES = 16
-CAPACITANCE_FF = 200.0
-MIM_DENSITY_FF = 2.0
-MIM_EDGE_UM = 0.15
+SOURCE_CURRENT = 80e-6
+SOURCE_GM_ID = 8.0
+SOURCE_LENGTH = 2.0
+# Legs near weak inversion: the low VSG leaves the source 0.49 V of VDS at tt and 0.39 V at ss;
+# at gm/ID 5.5 (W=4) the source sat in triode.
+LEG_GM_ID = 9.2
+LEG_LENGTH = 0.15
+SLICE_CURRENT = 40e-6
+TRIM_STEP = 0.0095          # of the slice current, per unit of the binary trim
 MIN_WIDTH = 0.42
+CAPACITANCE = 0.1e-12
+# The gain trim search at tt put 2.00 near the middle code with the slice base at 3.82 times
+# the reference diode: the hold and mux charge and the comparators take a few percent of the
+# plain 2 : 1 ratio.
+SLICE_BASE_RATIO = 3.82
 
 
 def sizes(tables):
     result = {}
 
-    # reference diode, long for matching against the discharge mirror
-    diode_length = 2.0
-    diode = snap(REFERENCE_CURRENT / tables.current_density("nfet_01v8", gm_id=13.5, length=diode_length), 1.0)
-    for name in ("XM1", "XM3"):
-        result[name] = fet(diode, diode_length)
+    # reference diode, sized so that a minimum trim unit is one step of the slice
+    diode = snap(MIN_WIDTH * REFERENCE_CURRENT / (TRIM_STEP * SLICE_CURRENT), 1.0)
+    result["XM1"] = fet(diode, 2.0)
 
-    # charge source, 16 units of the PMOS diode, gm/ID 10.5 leaves 0.3 V of Vds at tt
-    source_length = 0.5
-    unit = snap(REFERENCE_CURRENT / tables.current_density("pfet_01v8", gm_id=10.5, length=source_length), 1.0)
-    ratio = CHARGE_CURRENT / REFERENCE_CURRENT
-    result["XM4"] = fet(unit, source_length)
-    result["XM9"] = fet(unit * ratio, source_length)
+    # charge sources X and Y at gm/ID 8, L = 2 for output resistance and match
+    source = snap(SOURCE_CURRENT / tables.current_density("pfet_01v8", SOURCE_GM_ID, SOURCE_LENGTH), 10.0)
+    for name in ("XMX", "XMY"):
+        result[name] = fet(source, SOURCE_LENGTH)
+    result["XM4"] = fet(source / 2, SOURCE_LENGTH)
+    result["XM3"] = fet(4 * diode, 2.0)
 
-    # switched cascode legs, one per capacitor and one to the dump
-    leg = snap(CHARGE_CURRENT / tables.current_density("pfet_01v8", gm_id=LEG_GM_ID, length=0.15), 5.0)
-    for name in ("XM10", "XM11", "XM12", "XM13", "XM14"):
-        result[name] = fet(leg, 0.15)
-    result["XM4C"] = fet(leg / ratio, 0.15)
+    # switched-cascode legs
+    leg = snap(SOURCE_CURRENT / tables.current_density("pfet_01v8", LEG_GM_ID, LEG_LENGTH), 1.0)
+    for name in ("XMXA", "XMXB", "XMXD", "XMYA", "XMYB", "XMYD"):
+        result[name] = fet(leg, LEG_LENGTH)
+    result["XM4L"] = fet(leg / 2, LEG_LENGTH)
 
-    # cascode bias, a narrow diode far into strong inversion, at five times the
-    # reference so that the 1 pF on the bias settles within the wake count
-    result["XM5"] = fet(round(MIN_WIDTH * CASCODE_BIAS_RATIO, 2), source_length)
-    result["XM6"] = fet(diode * CASCODE_BIAS_RATIO, diode_length)
+    # discharge slices, base and binary trim legs in units of the minimum width
+    base = round(SLICE_BASE_RATIO * diode, 1)
+    for prefix in ("XMM", "XMR"):
+        result[f"{prefix}0"] = fet(base, 2.0)
+        for bit in range(4):
+            result[f"{prefix}{bit + 1}"] = fet(MIN_WIDTH * 2 ** bit, 2.0)
 
-    # dump diode sits near the reset level at the full charge current
-    result["XM18"] = fet(snap(CHARGE_CURRENT / tables.current_density("nfet_01v8", gm_id=4.5, length=0.5), 1.0), 0.5)
-
-    # power-down pulls and clamps
-    for name in ("XM2", "XM7", "XM8"):
-        result[name] = fet(MIN_WIDTH, 0.15)
-    for name in ("XM19", "XM20", "XM21", "XM22"):
-        result[name] = fet(MIN_WIDTH, 0.5)
-
-    # capacitors, area plus the kit's edge growth
-    side = round(math.sqrt(CAPACITANCE_FF / MIM_DENSITY_FF) - MIM_EDGE_UM, 2)
-    for name in ("XC1", "XC2", "XC3", "XC4"):
-        result[name] = {"W": side, "L": side}
-
-    # discharge slices, base plus binary legs centred on the nominal ratio
-    density = REFERENCE_CURRENT / diode
-    discharge = DISCHARGE_CURRENT * DISCHARGE_SCALE
-    base = discharge * (1 - TRIM_STEP * (TRIM_CODES - 1) / 2)
-    legs = [discharge * TRIM_STEP * 2 ** k for k in range(4)]
-    for first in (30, 50):
-        result[f"XM{first}"] = fet(snap(base / density, 0.1), diode_length)
-        for k, current in enumerate(legs):
-            result[f"XM{first + 1 + k}"] = fet(round(current / density, 2), diode_length)
-            result[f"XM{first + 5 + k}"] = fet(MIN_WIDTH, 0.15)
-            result[f"XM{first + 12 + k}"] = fet(MIN_WIDTH, 0.15)
-        for k in range(3):
-            result[f"XM{first + 9 + k}"] = fet(2.0, 0.15)
-
-    # decoupling of the cascode bias
-    result["XC5"] = {"W": 22, "L": 22}
-
+    # the four capacitors, square MIM
+    side = snap((CAPACITANCE / tables.mim_density) ** 0.5, 1.0)
+    for name in ("XCXA", "XCYA", "XCXB", "XCYB"):
+        result[name] = fet(side, side)
     return result

@@ -26,5 +26,18 @@ none of it.
 - An early arbiter that selects the first edge through one transmission gate: metastability at zero
   input delayed the opening by up to 60 ps and the transfer became non-monotonic near zero.
 
-The first of these is kept. The stretch is still open and is listed in signoff/pending, with its
-measured figure in the time_amp bench (fold_dev_ps).
+None of these removed the stretch, and no trim can remove a kink at the fold, where every decision
+is made. In the time_amp bench at tt_1v80_25 (trim code 0, `signoff sim`) the first circuit gave
+C - R of 24.8, 77.8, 161.9, 252.0 and 337.2 ps for inputs of 0, 40, 80, 120 and 160 ps, and the
+incremental gain below 10 ps was about 0.5. A line fitted over 0 to 160 ps hid a 13.9 ps bend.
+
+## 4 Fix
+
+The window and its first-edge gate are gone (architecture section 8). Each edge now switches its own
+charge source onto its own capacitor: LEAD switches source X, LAG source Y, and one common end Tp
+after the later edge stops both. The capacitor voltages differ by I times the interval, with no gate
+that sees both edges, and the fold moves into the role latch, which picks which capacitor goes to
+the main slice. The zero-interval pedestal slots of the replicas and their short resets went with
+the window. In the time_amp bench at tt (trim code 8, the bench's command run outside CI through
+the tt header with reltol 1e-4) the fold linearity for y from -10 to 10 ps was 0.82 ps against
+the project row's 0.5 ps; the worst deviation from the line fitted over 0 to 160 ps was 2.7 ps.
