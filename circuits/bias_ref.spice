@@ -34,25 +34,32 @@ XPCR  ib_cmpr pb  vdda  vdda  sky130_fd_pr__pfet_01v8 W=8.5  L=1.0  ad=2.465 as=
 XPDL  ib_dly  pb  vdda  vdda  sky130_fd_pr__pfet_01v8 W=8.5  L=1.0  ad=2.465 as=2.465 pd=17.58 ps=17.58
 XPAR  ib_arb  pb  vdda  vdda  sky130_fd_pr__pfet_01v8 W=8.5  L=1.0  ad=2.465 as=2.465 pd=17.58 ps=17.58
 
-* level divider, vgs-compensated
-XSDV  dt    pd    vdda  vdda  sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 10 mV drop at 10 uA
-XRT   dt    nr    vssa  sky130_fd_pr__res_high_po W=1.0 L=5.6                                               $ string of 115 kohm for 10 uA
-XRM   nr    nt    vssa  sky130_fd_pr__res_high_po W=1.0 L=26.6                                               $ 0.1 V between reset and threshold
-XRB   nt    nd    vssa  sky130_fd_pr__res_high_po W=1.0 L=299.0
-XND   nd    nd    vssa  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58    $ replica of one follower
+* level string, from the supply to a stack of two diodes
+* A divider of the supply alone put vrst at 0.48 V at ss_1v62_m40 and 0.72 V at ff_1v98_85. The
+* stack rises at ss, where the supply falls, so the two cancel within 10 mV over the corners.
+XSDV  dt    pd    vdda  vdda  sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ opens the string in pd
+XRT   dt    nr    vssa  sky130_fd_pr__res_high_po W=1.0 L=222                                               $ top four fifths of the string, 5 uA at tt
+XRB   nr    nd    vssa  sky130_fd_pr__res_high_po W=1.0 L=59
+XPND  nd    pb    vdda  vdda  sky130_fd_pr__pfet_01v8 W=8.5  L=1.0  ad=2.465 as=2.465 pd=17.58 ps=17.58  $ 10 uA into the stack, a copy of XP1
+XND   nd    nd    nd1   vssa  sky130_fd_pr__nfet_01v8 W=30   L=0.5  ad=8.7   as=8.7   pd=60.58 ps=60.58  $ near weak inversion, 1.34 V for the pair at tt
+XND2  nd1   nd1   vssa  vssa  sky130_fd_pr__nfet_01v8 W=30   L=0.5  ad=8.7   as=8.7   pd=60.58 ps=60.58
 
-* reset level follower, 20 uA
-XFR1  vdda  nr    vrst  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58    $ density of XND, so VGS cancels
+* reset level follower, 40 uA
+XFR1  vdda  nr    vrst  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58    $ 10 uA each, the density of the threshold followers
 XFR2  vdda  nr    vrst  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58 
+XFR3  vdda  nr    vrst  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58 
+XFR4  vdda  nr    vrst  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58 
 XNSR1 vrst  nb    vssa  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=1.0  ad=1.015 as=1.015 pd=7.58  ps=7.58   $ copies of XN1
 XNSR2 vrst  nb    vssa  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=1.0  ad=1.015 as=1.015 pd=7.58  ps=7.58 
-XCR   vrst  vssa  sky130_fd_pr__cap_mim_m3_1 W=22 L=22                                                       $ 1 pF holds the reset charge to 0.1 V
+XNSR3 vrst  nb    vssa  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=1.0  ad=1.015 as=1.015 pd=7.58  ps=7.58 
+XNSR4 vrst  nb    vssa  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=1.0  ad=1.015 as=1.015 pd=7.58  ps=7.58 
+XCR   vrst  vssa  sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6                                                   $ 2 pF keeps a pair's 45 fC reset to 20 mV
 
 * threshold followers, 10 uA each
-XFM   vdda  nt    vthm  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58 
+XFM   vdda  nr    vthm  vssa  sky130_fd_pr__nfet_01v8 W=3.3  L=0.5  ad=0.957 as=0.957 pd=7.18  ps=7.18    $ narrower than XFR, so 5 mV below vrst at every corner
 XNSM  vthm  nb    vssa  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=1.0  ad=1.015 as=1.015 pd=7.58  ps=7.58 
 XCM   vthm  vssa  sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-XFP   vdda  nt    vthr  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58 
+XFP   vdda  nr    vthr  vssa  sky130_fd_pr__nfet_01v8 W=3.3  L=0.5  ad=0.957 as=0.957 pd=7.18  ps=7.18 
 XNSP  vthr  nb    vssa  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=1.0  ad=1.015 as=1.015 pd=7.58  ps=7.58 
 XCP   vthr  vssa  sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 

@@ -11,14 +11,18 @@ MIRROR_LENGTH = 1.0
 MIRROR_GM_ID = 10.0
 FOLLOWER_LENGTH = 0.5
 FOLLOWER_GM_ID = 15.0
-DIVIDER_CURRENT = 10e-6
-RESET_FRACTION = 0.75      # vrst against vdda - vgs
-THRESHOLD_FRACTION = 0.667
+# Level string from the supply to a two-diode stack. The supply's share and the stack's width
+# were set with transient runs of the reference alone at the three corners (outside CI), which
+# put vrst at 0.603 to 0.613 V.
+STRING_TOP_OHM = 72.53e3
+STRING_BOTTOM_OHM = 19.55e3     # about a fifth of the string
+STACK_WIDTH = 30.0              # near weak inversion at 10 uA, L=0.5
+STACK_LENGTH = 0.5
+THRESHOLD_WIDTH_SHARE = 0.94    # threshold followers a little denser, about 5 mV below vrst
 RESISTOR_WIDTH = 1.0
 HEAD_OHM_UM = 345.8        # kit head resistance, one head per resistor
 BODY_GAMMA = 0.45          # V^0.5, body effect of the degenerated pair
 SURFACE_POTENTIAL = 0.85   # V, twice the Fermi potential
-BODY_SHIFT = 0.25          # V, follower threshold rise at a source near 0.8 V
 
 
 def resistor_length(tables, ohms, width=RESISTOR_WIDTH):
@@ -40,17 +44,7 @@ def sizes(tables):
     degeneration = drop / CURRENT
 
     pwidth = snap(tables.width_for("pfet_01v8", CURRENT, MIRROR_GM_ID, MIRROR_LENGTH), 0.5)
-    fwidth = snap(tables.width_for("nfet_01v8", DIVIDER_CURRENT, FOLLOWER_GM_ID, FOLLOWER_LENGTH), 0.5)
-
-    # divider: vdda - vgs across the string
-    follower_vgs = tables.vgs("nfet_01v8", FOLLOWER_GM_ID, FOLLOWER_LENGTH)
-    # followers see the body effect, the replica diode does not
-    total = (tables.vdd - follower_vgs) / DIVIDER_CURRENT
-    bottom = total * THRESHOLD_FRACTION + BODY_SHIFT / DIVIDER_CURRENT
-    middle = total * (RESET_FRACTION - THRESHOLD_FRACTION)
-    top = total - bottom - middle
-    if top <= 0:
-        raise ValueError("divider has no room above the reset tap")
+    fwidth = snap(tables.width_for("nfet_01v8", CURRENT, FOLLOWER_GM_ID, FOLLOWER_LENGTH), 0.5)
 
     core = {"W": width, "L": CORE_LENGTH}
     mirror = {"W": pwidth, "L": MIRROR_LENGTH}
@@ -59,13 +53,16 @@ def sizes(tables):
     for index in range(RATIO):
         result[f"XN2{'abcd'[index]}"] = core
     result["XR1"] = {"W": RESISTOR_WIDTH, "L": resistor_length(tables, degeneration)}
-    for name in ("XPTA", "XPCM", "XPCR", "XPDL", "XPAR"):
+    for name in ("XPTA", "XPCM", "XPCR", "XPDL", "XPAR", "XPND"):
         result[name] = mirror
-    for name in ("XNSR1", "XNSR2", "XNSM", "XNSP"):
+    for name in ("XNSR1", "XNSR2", "XNSR3", "XNSR4", "XNSM", "XNSP"):
         result[name] = core
-    for name in ("XFR1", "XFR2", "XFM", "XFP", "XND"):
+    for name in ("XFR1", "XFR2", "XFR3", "XFR4"):
         result[name] = follower
-    result["XRT"] = {"W": RESISTOR_WIDTH, "L": resistor_length(tables, top)}
-    result["XRM"] = {"W": RESISTOR_WIDTH, "L": resistor_length(tables, middle)}
-    result["XRB"] = {"W": RESISTOR_WIDTH, "L": resistor_length(tables, bottom)}
+    for name in ("XFM", "XFP"):
+        result[name] = {"W": snap(fwidth * THRESHOLD_WIDTH_SHARE, 0.1), "L": FOLLOWER_LENGTH}
+    for name in ("XND", "XND2"):
+        result[name] = {"W": STACK_WIDTH, "L": STACK_LENGTH}
+    result["XRT"] = {"W": RESISTOR_WIDTH, "L": resistor_length(tables, STRING_TOP_OHM)}
+    result["XRB"] = {"W": RESISTOR_WIDTH, "L": resistor_length(tables, STRING_BOTTOM_OHM)}
     return result
