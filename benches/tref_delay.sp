@@ -6,8 +6,8 @@ tref_delay reference delay over the trim codes and start skew
 .param bit1  = {floor(code/2) - 2*floor(code/4)}
 .param bit2  = {floor(code/4) - 2*floor(code/8)}
 .param bit3  = {floor(code/8) - 2*floor(code/16)}
-.param tedge  = 1.5n
-.param tstart = 0.5n
+.param tedge  = 3.3n
+.param tstart = 1.5n
 
 *------------------------------------------------------------- edge buffers
 .subckt tb_inv a y vdd vss wn=1 wp=2
@@ -34,12 +34,15 @@ RT2   t2_s  tt2 1k
 RT3   t3_s  tt3 1k
 
 *------------------------------------------------------------- inputs
+* A first pair of edges lets the ramp source go idle, as the previous cycle leaves it, and
+* START then steers it 1.8 ns before r, as the first cycle of a conversion does.
 VPD   pd_s    0 0
-VR    r_s     0 pwl(0 0 {tedge}  0 {tedge+30p}  {vdd})
-VC    c_s     0 pwl(0 0 {tedge}  0 {tedge+30p}  {vdd})
+VR    r_s     0 pwl(0 0 0.3n 0 0.33n {vdd} 1n {vdd} 1.03n 0 {tedge}  0 {tedge+30p}  {vdd})
+VC    c_s     0 pwl(0 0 0.3n 0 0.33n {vdd} 1n {vdd} 1.03n 0 {tedge}  0 {tedge+30p}  {vdd})
 VST   start_s 0 pwl(0 0 {tstart} 0 {tstart+30p} {vdd})
 VSP   stop_s  0 pwl(0 0 {tstart} 0 {tstart+30p} {vdd})
 VARM  arm_s   0 {vdd}
+VPED  ped_s   0 0
 VHIT  hit_s   0 0
 VDA   dis_a_s 0 0
 VDB   dis_b_s 0 0
@@ -49,15 +52,18 @@ Xd3   c_s     c     vdd 0 tb_drive
 Xd4   start_s start vdd 0 tb_drive
 Xd5   stop_s  stop  vdd 0 tb_drive
 Xd6   arm_s   arm   vdd 0 tb_drive
+Xd10  ped_s   ped   vdd 0 tb_drive
 Xd7   hit_s   hit   vdd 0 tb_drive
 Xd8   dis_a_s dis_a vdd 0 tb_drive
 Xd9   dis_b_s dis_b vdd 0 tb_drive
 
 *------------------------------------------------------------- device under test
-Xdut  vdd 0 pd ib_dly tt0 tt1 tt2 tt3 r c start stop arm hit dis_a dis_b
-+     lead lag start_r start_m clr tref_delay
+Xdut  vdd 0 pd ib_dly tt0 tt1 tt2 tt3 r c start stop arm ped hit dis_a dis_b
++     lead lag lead_a lag_a start_r start_m clr tref_delay
 CLL   lead    0 15f
 CLG   lag     0 15f
+CLLA  lead_a  0 10f
+CLGA  lag_a   0 10f
 CSR   start_r 0 10f
 CSM   start_m 0 10f
 CCL   clr     0 10f
@@ -72,15 +78,15 @@ let code = 0
 while code < 16
   alterparam code = $&code
   reset
-  tran 1p 2.8n
+  tran 1p 4.6n
   meas tran supply  find v(vdd) at=0.5n
   let half = 0.5*supply
-  meas tran t_r    when v(r)=$&half    rise=1
-  meas tran t_c    when v(c)=$&half    rise=1
-  meas tran t_lead when v(lead)=$&half rise=1
-  meas tran t_lag  when v(lag)=$&half  rise=1
-  meas tran t_sr   when v(start_r)=$&half rise=1
-  meas tran t_sm   when v(start_m)=$&half rise=1
+  meas tran t_r    when v(r)=$&half    rise=1 td=1.2n
+  meas tran t_c    when v(c)=$&half    rise=1 td=1.2n
+  meas tran t_lead when v(lead)=$&half rise=1 td=1.2n
+  meas tran t_lag  when v(lag)=$&half  rise=1 td=1.2n
+  meas tran t_sr   when v(start_r)=$&half rise=1 td=1.2n
+  meas tran t_sm   when v(start_m)=$&half rise=1 td=1.2n
   let delay = ((t_lead - t_r) - (t_lag - t_c))*1e12
   let skew  = (t_sm - t_sr)*1e12
   set delay_value = "$&delay"

@@ -42,6 +42,15 @@ XM5  y  b  vdda vdda sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2
 XM6  y  c  vdda vdda sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 .ends
 
+.subckt arb_nor3 a b c y vdda vssa
+XM1  y  a  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM2  y  b  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM3  y  c  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM4  y  a  n1   vdda sky130_fd_pr__pfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58   $ stack of three PMOS
+XM5  n1 b  n2   vdda sky130_fd_pr__pfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XM6  n2 c  vdda vdda sky130_fd_pr__pfet_01v8 W=3   L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+.ends
+
 .subckt arb_nor2 a b y vdda vssa
 XM1  y  a  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM2  y  b  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -51,10 +60,10 @@ XM4  n1 b  vdda vdda sky130_fd_pr__pfet_01v8 W=2   L=0.15 ad=0.58  as=0.58  pd=4
 
 *------------------------------------------------------------- arbiter
 
-.subckt arbiter vdda vssa pd lead lag clr bit hit strobe
+.subckt arbiter vdda vssa pd ped lead lag clr bit hit strobe
 
-* clear, asserted low
-Xclr   clr  pd   clear_n vdda vssa arb_nor2
+* clear, asserted low, and held while the pedestal request is high
+Xclr   clr  pd   ped  clear_n vdda vssa arb_nor3
 
 * SR latch on the rising edges, q1 falls when lead wins
 XM1   q1  lead n1   vssa sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ input pair, W=4 for an offset sigma near 0.5 ps
@@ -80,8 +89,15 @@ Xboth  both_n    both    vdda vssa arb_buf
 XR1    both      ramp    vssa sky130_fd_pr__res_high_po w=0.35 l=4       $ RC share of the strobe delay follows the kit R and C corners
 XC1    ramp      vssa    sky130_fd_pr__cap_mim_m3_1 w=3 l=2.5
 Xsq1   ramp      settle_n vdda vssa arb_det
-Xsq2   settle_n  settle  vdda vssa arb_buf
+Xsq2   settle_n  arn     settle  vdda vssa arb_nor2
 Xsq3   settle    set_n   vdda vssa arb_inv
+
+* re-arm latch, set once both inputs have been low and cleared by the strobe
+* The inputs can still be high at the next clear, because the comparators recover slowly,
+* and a clear alone would then latch the old edges a second time.
+Xidle  lead      lag      idle    vdda vssa arb_nor2
+Xar1   strobe    arn      ar      vdda vssa arb_nor2
+Xar2   idle      ar       arn     vdda vssa arb_nor2
 
 * strobe latch, clear dominant
 Xsa    set_n     strobe_n sa      vdda vssa arb_nand2
@@ -95,7 +111,10 @@ Xbb    clear_n   ba       bit_n   vdda vssa arb_nand2s
 
 * outputs
 Xob    bit_n     bit      vdda vssa arb_buf
-Xoh    strobe_n  hit      vdda vssa arb_buf
+* hit follows the strobe by three gates, after the bit and role latches have captured
+Xoh1   strobe_n  hd1      vdda vssa arb_inv
+Xoh2   hd1       hd2      vdda vssa arb_inv
+Xoh    hd2       hit      vdda vssa arb_buf
 Xos    strobe_n  strobe   vdda vssa arb_buf
 
 * wire loads (estimated, dropped once drawn)

@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------
 * Needs the five block files and the kit's sky130_fd_sc_hd cells.
 .subckt gasket_tof vdda vssa vddd vssd
-+ s_pd s_arm s_dis_a s_dis_b s_ped_a s_ped_b s_ped_m s_hit s_bit
++ s_pd s_arm s_dis_a s_dis_b s_ped s_hit s_bit
 + start stop tg0 tg1 tg2 tg3 tt0 tt1 tt2 tt3
 
 *-------------------------------------------------------------------
@@ -11,11 +11,9 @@
 *-------------------------------------------------------------------
 XBPD   s_pd    vssd vssd vddd vddd pd    sky130_fd_sc_hd__buf_4
 XBARM  s_arm   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
+XBPED  s_ped   vssd vssd vddd vddd ped   sky130_fd_sc_hd__buf_2
 XBDA   s_dis_a vssd vssd vddd vddd dis_a sky130_fd_sc_hd__buf_2
 XBDB   s_dis_b vssd vssd vddd vddd dis_b sky130_fd_sc_hd__buf_4
-XBPA   s_ped_a vssd vssd vddd vddd ped_a sky130_fd_sc_hd__buf_2
-XBPB   s_ped_b vssd vssd vddd vddd ped_b sky130_fd_sc_hd__buf_2
-XBPM   s_ped_m vssd vssd vddd vddd ped_m sky130_fd_sc_hd__buf_2
 
 * core results to the sequencer
 XBHIT  hit     vssd vssd vddd vddd s_hit sky130_fd_sc_hd__buf_1
@@ -26,16 +24,17 @@ XBBIT  bit     vssd vssd vddd vddd s_bit sky130_fd_sc_hd__buf_1
 *-------------------------------------------------------------------
 XBIAS  vdda vssa pd ib_ta ib_cmpm ib_cmpr ib_dly ib_arb vrst vthm vthr bias_ref
 
-XTA    vdda vssa pd ib_ta vrst tg0 tg1 tg2 tg3 lead lag start_m start_r dis_b
-+      strobe ped_a ped_b ped_m cmp_m cmp_r vcm vcr time_amp
+XTA    vdda vssa pd ib_ta vrst tg0 tg1 tg2 tg3 lead lag start_m start_r
++      dis_b ped arm strobe bit cmp_m cmp_r vcm vcr time_amp
 
 XCM    vdda vssa pd ib_cmpm vthm vcm cmp_m comparator
 XCR    vdda vssa pd ib_cmpr vthr vcr cmp_r comparator
 
-XARB   vdda vssa pd lead lag clr bit hit strobe arbiter
+XARB   vdda vssa pd ped lead_a lag_a clr bit hit strobe arbiter
 
-XDLY   vdda vssa pd ib_dly tt0 tt1 tt2 tt3 cmp_r cmp_m start stop arm hit dis_a dis_b
-+      lead lag start_r start_m clr tref_delay
+XDLY   vdda vssa pd ib_dly tt0 tt1 tt2 tt3 cmp_r cmp_m start stop arm ped hit dis_a dis_b
++      lead lag lead_a lag_a start_r start_m clr tref_delay
+
 
 *-------------------------------------------------------------------
 * wire loads (estimated, dropped once drawn)
@@ -44,10 +43,13 @@ Cw_pd     pd     vssa 40f
 Cw_dis_b  dis_b  vssa 30f
 Cw_dis_a  dis_a  vssa 15f
 Cw_arm    arm    vssa 15f
+Cw_ped    ped    vssa 15f
 Cw_start  start  vssa 10f
 Cw_stop   stop   vssa 10f
 Cw_lead   lead   vssa 8f
 Cw_lag    lag    vssa 8f
+Cw_lead_a lead_a vssa 5f
+Cw_lag_a  lag_a  vssa 5f
 Cw_cmp_m  cmp_m  vssa 8f
 Cw_cmp_r  cmp_r  vssa 8f
 Cw_strobe strobe vssa 5f

@@ -71,11 +71,16 @@ X4   a   d3  en  y vdda vssa dly_nand3
 
 *------------------------------------------------------------- delay and steering
 
-.subckt tref_delay vdda vssa pd ib_dly tt0 tt1 tt2 tt3 r c start stop arm hit dis_a dis_b
-+ lead lag start_r start_m clr
+.subckt tref_delay vdda vssa pd ib_dly tt0 tt1 tt2 tt3 r c start stop arm ped hit dis_a dis_b
++ lead lag lead_a lag_a start_r start_m clr
 
 * power-down complement
 Xpdn   pd   pd_n vdda vssa dly_inv
+
+* crossings start the edges only outside arming
+* The sequencer's last toggle selects pair A while it is reset at vrst, and its comparators,
+* within millivolts of their threshold, fired and put LEAD and LAG on the legs before the pedestal.
+Xlive  pd   ped  live vdda vssa dly_nor2
 
 *------------------------------------------------------------- bias
 * Vgs over R: the follower XMB7 copies the lower diode's Vgs onto XR1, so the ramp
@@ -89,18 +94,20 @@ XMB4  vg2    pb     vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4  L=1   ad=1.16 as=
 XMB5  vg2    vg2    vs1  vssa sky130_fd_pr__nfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ same density and body bias as XMB7
 XMB6  vs1    vs1    vssa vssa sky130_fd_pr__nfet_01v8 W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMB11 vg2    pd     vssa vssa sky130_fd_pr__nfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ turns the follower off in pd
-XMB7  pr     vg2    vr   vssa sky130_fd_pr__nfet_01v8 W=50 L=1 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ twice XMB5 for 20 uA
-XR1   vr     vssa   vssa sky130_fd_pr__res_high_po w=0.35 l=29                                      $ 30 kohm sets 20 uA from 0.6 V
-XMB8  pr     pr     vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ reference for the ramp source
+XMB7  pr     vg2    vr   vssa sky130_fd_pr__nfet_01v8 W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58    $ four times XMB5 for 40 uA
+XR1   vr     vssa   vssa sky130_fd_pr__res_high_po w=0.35 l=14                                      $ 15 kohm sets 40 uA from 0.6 V
+XMB8a pr     pr     vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ reference for the ramp source, two units at 20 uA each:
+XMB8b pr     pr     vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ twice the gm of one, so pr recovers from each ramp's kick in 5 ns
 XMB10 pr     pd_n   vdda vdda sky130_fd_pr__pfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPR  pr     vdda   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                              $ 2 pF; 1 pF with one 20 uA unit moved Tref 3.7 ps over a conversion, 4 pF took 250 ns to settle after pd
 
 *------------------------------------------------------------- lead path
-Xrin   r    pd_n rb   vdda vssa dly_nand2s
+Xrin   r    live rb   vdda vssa dly_nand2s
 
 * ramp stage, 24 x 20 uA steered into the MIM capacitor
 * The source runs into the sink from the discharge start until lead, so ns has settled and the
 * ramp starts at full current when r rises. Without the enable the sink is open and ns floats up.
-XMD1  ns   pr   vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4  L=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58 m=24 $ 480 uA
+XMD1  ns   pr   vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4  L=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58 m=24 $ 480 uA, 12 times the two reference units
 XMD2  ramp rb   ns   vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ low VGS keeps XMD1 saturated at ss_1v62_m40
 XMD4  sink rbb  ns   vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ same as XMD2, so ns does not move
 XMD5  sink en   vssa vssa sky130_fd_pr__nfet_01v8 W=4  L=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 0.15 V at 480 uA
@@ -133,24 +140,38 @@ XMT3  t3   tt3  vssa vssa sky130_fd_pr__nfet_01v8 W=4   L=0.15 ad=1.16  as=1.16 
 Xdet   ramp  det  vdda vssa dly_buf
 Xl1    det   l1   vdda vssa dly_inv
 Xstop  l1    pd   en_reset_n vdda vssa dly_nor2
-Xl2    l1    l2   vdda vssa dly_buf
-Xl3    l2    lead vdda vssa dly_out
+* arbiter tap, then the pedestal joins the leg-driver path behind it
+Xl2    l1    l2     vdda vssa dly_buf
+Xla    l2    lead_a vdda vssa dly_buf
+Xlp    l1    pedge  lead_n vdda vssa dly_nor2
+Xl3    lead_n lead  vdda vssa dly_out
 
 *------------------------------------------------------------- lag path
-Xcin   c    pd_n cb   vdda vssa dly_nand2s
+Xcin   c    live cb   vdda vssa dly_nand2s
 XMS1  cs   cb   vdda vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ same gate load as the ramp stage
 XMS2  cs   cb   vssa vssa sky130_fd_pr__nfet_01v8 W=1  L=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 Xcbb   cb   cbb  vdda vssa dly_out
 Xcdet  cs    cdet vdda vssa dly_buf
 Xg1    cdet  g1   vdda vssa dly_inv
 Xgdum  g1    vssa g1_dummy vdda vssa dly_nor2
-Xg2    g1    g2   vdda vssa dly_buf
-Xg3    g2    lag  vdda vssa dly_out
+Xg2    g1    g2     vdda vssa dly_buf
+Xga    g2    lag_a  vdda vssa dly_buf
+Xgp    g1    pedge  lag_n  vdda vssa dly_nor2
+Xg3    lag_n lag    vdda vssa dly_out
 
 *------------------------------------------------------------- edge steering
 Xhitn  hit   hit_n  vdda vssa dly_inv
-Xarm   arm   hit_n  arm_hit_n vdda vssa dly_nand2
+Xpedn  ped   ped_n  vdda vssa dly_inv
+Xarm   arm   hit_n  ped_n arm_hit_n vdda vssa dly_nand3
 Xarmp  arm_hit_n armed vdda vssa dly_inv
+
+* pedestal edge, one edge for both leg drivers while ped is high, after pair A's reset has let go
+Xpd1   arm   pa1    vdda vssa dly_inv
+Xpc1   pa1   vssa   sky130_fd_pr__cap_mim_m3_1 w=3 l=3                 $ about 0.3 ns after arm
+Xpd2   pa1   pa2    vdda vssa dly_inv
+Xpc2   pa2   vssa   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xpg    pa2   ped    pedge_n vdda vssa dly_nand2
+Xpg2   pedge_n pedge vdda vssa dly_inv
 
 * first cycle, START and STOP through identical paths
 Xpr    start armed  pulse_r_n vdda vssa dly_pulse

@@ -9,12 +9,12 @@ DIODE_GM_ID = 12.0
 DIODE_LENGTH = 1.0
 STACK_GM_ID = 20.0         # near weak inversion, so the reference voltage follows the threshold
 STACK_LENGTH = 1.0
-RAMP_REFERENCE = 20e-6     # current through the poly resistor
+RAMP_REFERENCE = 40e-6     # current through the poly resistor, two source units of 20 uA
 MIRROR_LENGTH = 1.0
 MIRROR_WIDTH = 4.0         # pfet_01v8_lvt, keeps 0.3 V of headroom at ss_1v62_m40
 SOURCE_LENGTH = 0.5
 SOURCE_WIDTH = 4.0
-SOURCE_COPIES = 24         # ramp current 24 x the reference, about 4.5 ps per trim unit at tt
+SOURCE_COPIES = 24         # ramp current 24 units against the reference's 2, about 4.5 ps per trim unit at tt
 SWITCH_WIDTH = 1.0         # power-down pull-ups and pull-downs
 
 # ramp
@@ -61,7 +61,7 @@ def sizes(tables):
         "XMB3": mirror, "XMB4": mirror,
         "XMB5": stack, "XMB6": stack, "XMB7": follower,
         "XR1": resistor,
-        "XMB8": source, "XMD1": dict(source, M=SOURCE_COPIES),
+        "XMB8a": source, "XMB8b": source, "XMD1": dict(source, M=SOURCE_COPIES),
         "XMD2": device(RAMP_SWITCH_WIDTH, RAMP_SWITCH_LENGTH), "XMD4": device(RAMP_SWITCH_WIDTH, RAMP_SWITCH_LENGTH),
         "XMD5": device(SINK_WIDTH, 0.15),
         "XMS1": device(RAMP_SWITCH_WIDTH, RAMP_SWITCH_LENGTH),
