@@ -6,15 +6,24 @@ CORNER  ?= tt_1v80_25
 CONFIG  := signoff/tdc.toml
 CORNERS := tt_1v80_25 ss_1v62_m40 ff_1v98_85
 
-.PHONY: all tables logic typ corners check bench clean
+.PHONY: all deps tables logic typ corners check bench clean
 
-all: tables logic
+all: deps tables logic
+
+# ---------------------------------------------------------------- python packages
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
 
 # ---------------------------------------------------------------- tables
 
 tables: build/tables/tt_1v80_25.json
 
-build/tables/tt_1v80_25.json: tdc/make_tables.py tdc/corners.py signoff/tdc.limits.toml
+build/tables/tt_1v80_25.json: build/deps.stamp tdc/make_tables.py tdc/corners.py signoff/tdc.limits.toml
 	$(PYTHON) -m tdc.make_tables
 
 # ---------------------------------------------------------------- logic
@@ -30,7 +39,7 @@ build/logic/sequencer_cells.spice: rtl/sequencer.sv tdc/logic/synth.py
 
 # ---------------------------------------------------------------- benches
 
-typ: tables logic
+typ: deps tables logic
 	signoff sim $(CONFIG) transfer --corner tt_1v80_25
 
 corners: tables logic
@@ -41,7 +50,7 @@ bench: tables logic
 
 # ---------------------------------------------------------------- tests
 
-check: tables logic
+check: deps tables logic
 	$(PYTHON) -m pytest -q tests
 	bash benches/logic/run_logic.sh
 

@@ -2,155 +2,169 @@
 # amplifier.py   time-amplifier runs, gain trim search and figures
 # ------------------------------------------------------------------
 """Command bench: python3 -m tdc.amplifier (time_amp row and trim search)."""
-import os
-import subprocess
 import sys
-from pathlib import Path
 
-from tdc import measure
-from tdc.trims import figures
+from tdc import measure, runner
 
+DECK = runner.BENCHES / "time_amp.sp"
 FIT_PS = (0.0, 40.0, 80.0, 120.0, 160.0)
-SEARCH_PS = (40.0, 160.0)
-FOLD_PS = (-10.0, -5.0, -2.0, 2.0, 5.0, 10.0)
+SEARCH_PS = (0.0, 160.0, 80.0, 40.0)
+FOLD_PS = tuple(float(y) for y in range(-10, 11))
 TARGET_GAIN = 2.0
+EDGE_PS = 30.0
 
-BENCH = """time_amp runs at one trim code
-
-.param y=0 pair=0 tg0={tg0} tg1={tg1} tg2={tg2} tg3={tg3}
-.param tw=4.5n tfall=5.8n tsel=6n tstart=8n
-.param tlead={{tw + (abs(y) - y)*0.5p}}
-.param tlag={{tw + (abs(y) + y)*0.5p}}
-
-* supply, bias reference and levels
-VDD    vdd    0  {{vdd}}
-XBIAS  vdd 0 pd ibta ibm ibr ibd iba vrst vthm vthr bias_ref
-XLD    ibd ibd 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XLA    iba iba 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-
-* drivers, 50 ps edges through 1 kohm and two inverters
-.subckt bench_drv src out vdd
-R1   src n1 1k
-XN1  n2  n1 0   0   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1  n2  n1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2  out n2 0   0   sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2  out n2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends bench_drv
-
-VPD    spd    0  0
-VSTB   sstb   0  0
-VPEDM  spedm  0  0
-VPEDA  speda  0  PWL(0 0 0.3n 0 0.35n {{vdd*pair}}     2.3n {{vdd*pair}}     2.35n 0)
-VPEDB  spedb  0  PWL(0 0 0.3n 0 0.35n {{vdd*(1-pair)}} 2.3n {{vdd*(1-pair)}} 2.35n 0)
-VSEL   ssel   0  PWL(0 {{vdd*pair}} {{tsel}} {{vdd*pair}} {{tsel+50p}} {{vdd*(1-pair)}})
-VLEAD  slead  0  PWL(0 0 {{tlead}} 0 {{tlead+50p}} {{vdd}} {{tfall}} {{vdd}} {{tfall+50p}} 0)
-VLAG   slag   0  PWL(0 0 {{tlag}}  0 {{tlag+50p}}  {{vdd}} {{tfall}} {{vdd}} {{tfall+50p}} 0)
-VST    sst    0  PWL(0 0 {{tstart}} 0 {{tstart+50p}} {{vdd}} {{tstart+250p}} {{vdd}} {{tstart+300p}} 0)
-XDPD   spd    pd      vdd bench_drv
-XDSTB  sstb   strobe  vdd bench_drv
-XDPM   spedm  pedm    vdd bench_drv
-XDPA   speda  peda    vdd bench_drv
-XDPB   spedb  pedb    vdd bench_drv
-XDSEL  ssel   selb    vdd bench_drv
-XDLD   slead  lead    vdd bench_drv
-XDLG   slag   lag     vdd bench_drv
-XDST   sst    start   vdd bench_drv
-
-* static trim pins
-VT0    st0    0  {{vdd*tg0}}
-VT1    st1    0  {{vdd*tg1}}
-VT2    st2    0  {{vdd*tg2}}
-VT3    st3    0  {{vdd*tg3}}
-RT0    st0    tg0  1k
-RT1    st1    tg1  1k
-RT2    st2    tg2  1k
-RT3    st3    tg3  1k
-
-* amplifier and its two comparators
-XTA    vdd 0 pd ibta vrst tg0 tg1 tg2 tg3 lead lag start start selb
-+      strobe peda pedb pedm cmpm cmpr vcm vcr time_amp
-XCM    vdd 0 pd ibm vthm vcm cmpm comparator
-XCR    vdd 0 pd ibr vthr vcr cmpr comparator
-CLM    cmpm   0  20f
-CLR    cmpr   0  20f
-
-.control
-set num_threads=1
-save cmpm cmpr
-{runs}
-.endc
-.end
-"""
-
-RUN = """alterparam y = {y}
-alterparam pair = {pair}
-reset
-tran 2p 11n 0 5p
-meas tran tcm{index} when v(cmpm)={half} rise=1 td=8n
-meas tran tcr{index} when v(cmpr)={half} rise=1 td=8n
-let cr{index} = (tcm{index} - tcr{index}) * 1e12
-echo "cr{index} = $&cr{index}"
-destroy all
-"""
-
-def deck(env, code, cases):
-    vdd = float(env["SIGNOFF_VDD"])
-    bits = {f"tg{bit}": (code >> bit) & 1 for bit in range(4)}
-    runs = "".join(RUN.format(y=y, pair=pair, index=index, half=vdd / 2) for index, (y, pair) in enumerate(cases))
-    body = BENCH.format(runs=runs, **bits)
-    title, rest = body.split("\n", 1)
-    return f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{rest}"
+# timeline of one run, ns: arming pedestal, then one cycle per residue
+ARM_NS = 1.0              # arm rises
+PED_EDGE_NS = 1.4         # one edge on LEAD and LAG for the pedestal
+PED_EDGE_FALL_NS = 2.2
+PED_END_NS = 2.4          # ped falls
+PED_GO_NS = 2.8           # pair A's pedestal discharges, arm falls
+FIRST_NS = 6.2            # cycle 0 toggles dis_b here
+PERIOD_NS = 4.4
+EDGE_BEFORE_NS = 1.8      # residue edges this long before the toggle
+BIT_BEFORE_NS = 1.3
+STROBE_BEFORE_NS = 1.0
+GO_AFTER_NS = 0.6
+GO_WIDTH_NS = 0.2
+TAIL_NS = 4.5
+MAX_STEP_PS = 5.0
 
 
-def run_cases(env, code, cases, tag):
-    folder = Path(env["SIGNOFF_DIR"]) / f"amplifier_{tag}_{code}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(env, code, cases))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    found = figures(result.stdout)
-    values = [found.get(f"cr{index}") for index in range(len(cases))]
-    if result.returncode != 0 or any(value is None for value in values):
-        raise RuntimeError(f"time_amp run failed in {folder}")
-    return values
+def pwl(name, node, points, vdd, start=0):
+    """A PWL source from (time ns, level 0 or 1) steps, each edge EDGE_PS long."""
+    edge = EDGE_PS * 1e-3
+    level = start
+    text = [f"0 {level * vdd:g}"]
+    for time, new in points:
+        if new != level:
+            text += [f"{time:.4f}n {level * vdd:g}", f"{time + edge:.4f}n {new * vdd:g}"]
+            level = new
+    return f"{name} {node} 0 pwl({' '.join(text)})"
 
 
-def gain_at(env, code, points):
-    values = run_cases(env, code, [(y, 0) for y in points], "search")
-    return measure.gain(points, values)
+def stimulus(residues_ps, code, vdd, max_step_ps=MAX_STEP_PS):
+    """stimulus.inc for one run: residue k goes into pair B when k is even, A when odd."""
+    lead, lag, strobe, bit, dis_b = [], [], [], [], []
+    go = [(PED_GO_NS, 1), (PED_GO_NS + GO_WIDTH_NS, 0)]
+    lead += [(PED_EDGE_NS, 1), (PED_EDGE_FALL_NS, 0)]
+    lag += [(PED_EDGE_NS, 1), (PED_EDGE_FALL_NS, 0)]
+    for k, y in enumerate(residues_ps):
+        toggle = FIRST_NS + k * PERIOD_NS
+        edge = toggle - EDGE_BEFORE_NS
+        # LEAD early by y when y is positive, LAG early by -y when negative
+        lead += [(edge + max(0.0, -y) * 1e-3, 1), (toggle, 0)]
+        lag += [(edge + max(0.0, y) * 1e-3, 1), (toggle, 0)]
+        bit += [(toggle - BIT_BEFORE_NS, int(y > 0)), (toggle, 0)]
+        strobe += [(toggle - STROBE_BEFORE_NS, 1), (toggle, 0)]
+        dis_b += [(toggle, 1 - k % 2)]
+        go += [(toggle + GO_AFTER_NS, 1), (toggle + GO_AFTER_NS + GO_WIDTH_NS, 0)]
+    stop = FIRST_NS + (len(residues_ps) - 1) * PERIOD_NS + TAIL_NS
+    trims = " ".join(f"tgb{b}={(code >> b) & 1}" for b in range(4))
+    lines = [f".param {trims}",
+             pwl("VPED", "ped_s", [(PED_END_NS, 0)], vdd, start=1),
+             pwl("VARM", "arm_s", [(ARM_NS, 1), (PED_GO_NS, 0)], vdd),
+             pwl("VGO", "go_s", go, vdd),
+             pwl("VLD", "lead_s", lead, vdd),
+             pwl("VLG", "lag_s", lag, vdd),
+             pwl("VBIT", "bit_s", bit, vdd),
+             pwl("VSTB", "stb_s", strobe, vdd),
+             pwl("VDB", "disb_s", dis_b, vdd),
+             ".control",
+             f"set ncycles = {len(residues_ps)}",
+             f"set tfirst = {FIRST_NS}n",
+             f"set period = {PERIOD_NS}n",
+             f"set tstop = {stop:.3f}n",
+             f"set tmax = {max_step_ps:g}p",
+             ".endc"]
+    return "\n".join(lines) + "\n"
 
 
-def search(env, points=SEARCH_PS):
-    """Gain trim code nearest 2.00; more discharge current (a higher code) lowers the gain."""
-    return measure.bisect_code(lambda code: gain_at(env, code, points), TARGET_GAIN, rising=False)
+def parse(text, count):
+    """Pedestal, levels and one (C - R, replica crossing) per cycle from a run's output."""
+    levels, pedestal, cycles = None, None, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "levels" and len(words) == 4:
+            levels = dict(zip(("vrst", "vthm", "vthr"), (float(w) for w in words[1:])))
+        elif words[0] == "pedestal" and len(words) == 2:
+            pedestal = float(words[1])
+        elif words[0] == "cycle":
+            if len(words) != 4:
+                raise ValueError(f"garbled cycle line: {line!r}")
+            cycles[int(float(words[1]))] = (float(words[2]), float(words[3]))
+    if levels is None or pedestal is None:
+        raise ValueError("no levels or pedestal line in the run output")
+    if sorted(cycles) != list(range(count)):
+        raise ValueError(f"expected {count} cycles, read {sorted(cycles)}")
+    rows = [cycles[k] for k in range(count)]
+    for k, (_, replica) in enumerate(rows):
+        # a crossing that never came leaves the previous cycle's time, so the delay is off the window
+        if not 0.0 < replica < (PERIOD_NS - GO_AFTER_NS) * 1e3:
+            raise ValueError(f"cycle {k}: replica crossing {replica:.1f} ps lies outside its cycle")
+    return levels, pedestal, rows
 
 
-def loop_offset(env, code):
-    """Offset of C - R from twice the residue, from residues clear of the fold."""
-    values = run_cases(env, code, [(y, 0) for y in SEARCH_PS], "offset")
-    return 0.5 * (values[0] + values[1]) - TARGET_GAIN * 0.5 * (SEARCH_PS[0] + SEARCH_PS[1])
+def run(env, code, residues_ps, tag):
+    path = runner.folder(env, f"time_amp_{tag}_{code}")
+    runner.write_models(path, env)
+    (path / "stimulus.inc").write_text(stimulus(residues_ps, code, env["vdd"]))
+    output, _ = runner.run(DECK, path)
+    return parse(output, len(residues_ps))
+
+
+def gain_at(env, code):
+    """Fitted slope and intercept of C - R over 0 to 160 ps, residues in both pairs."""
+    _, _, rows = run(env, code, SEARCH_PS, "search")
+    return measure.fit_line(SEARCH_PS, [cr for cr, _ in rows])
+
+
+def search(env):
+    """Gain trim code nearest 2.00, and the loop offset d at that code; a higher code lowers the gain."""
+    offsets = {}
+
+    def gain(code):
+        slope, offsets[code] = gain_at(env, code)
+        return slope
+
+    code, gains = measure.bisect_code(gain, TARGET_GAIN, rising=False)
+    return code, gains, offsets[code]
 
 
 def main():
-    from tdc.whole import environment
+    env = runner.environment()
+    code, gains, _ = search(env)
 
-    env = environment()
-    code, gains = search(env, FIT_PS)
-    cases = [(y, 0) for y in FIT_PS] + [(y, 0) for y in FOLD_PS] + [(0.0, 1), (80.0, 1)]
-    values = run_cases(env, code, cases, "final")
-    fit = values[:len(FIT_PS)]
-    fold = values[len(FIT_PS):len(FIT_PS) + len(FOLD_PS)]
-    zero_a, pair_a80 = values[-2:]
-    slope, intercept = measure.fit_line(FIT_PS, fit)
-    deviation = max(abs(value - (slope * abs(y) + intercept)) for y, value in zip(FOLD_PS, fold))
+    # fit residues into B then A, each value twice; then the fold, y from -10 to 10 ps in turn,
+    # so that pair B takes the even steps and pair A the odd ones, both across the fold
+    fit_in = [y for y in FIT_PS for _ in (0, 1)]
+    levels, pedestal, rows = run(env, code, fit_in + list(FOLD_PS), "final")
+    outputs = [cr for cr, _ in rows]
+    fit_out, fold_out = outputs[:len(fit_in)], outputs[len(fit_in):]
+    pair_b = fit_out[0::2]
+    pair_a = fit_out[1::2]
+    slope, intercept = measure.fit_line(fit_in, fit_out)
+    first = len(fit_in) % 2          # fold cycle index parity of pair B
+    deviation = max(measure.fold_deviation(FOLD_PS[first::2], fold_out[first::2]),
+                    measure.fold_deviation(FOLD_PS[1 - first::2], fold_out[1 - first::2]))
+    middle = FIT_PS.index(80.0)
+
     print(f"gain = {slope:.4f}")
     print(f"trim_gain = {code}")
     print(f"trim_steps = {len(gains)}")
-    print(f"cr_zero_b_ps = {fit[0]:.3f}")
-    print(f"cr_zero_a_ps = {zero_a:.3f}")
-    print(f"fold_dev_ps = {deviation:.3f}")
-    print(f"cr_pair_diff_ps = {pair_a80 - fit[2]:.3f}")
-    print(f"linearity_ps = {measure.worst_deviation(FIT_PS, fit):.3f}")
+    print(f"linearity_ps = {measure.worst_deviation(fit_in, fit_out):.3f}")
+    print(f"fold_linearity_ps = {deviation:.3f}")
+    print(f"loop_offset_ps = {intercept:.3f}")
+    print(f"pedestal_ps = {pedestal:.3f}")
+    print(f"cr_pair_b_80_ps = {pair_b[middle]:.3f}")
+    print(f"cr_pair_a_80_ps = {pair_a[middle]:.3f}")
+    print(f"cr_pair_diff_ps = {pair_a[middle] - pair_b[middle]:.3f}")
+    print(f"replica_crossing_ps = {rows[0][1]:.1f}")
+    print(f"vrst_v = {levels['vrst']:.4f}")
+    print(f"vthm_v = {levels['vthm']:.4f}")
+    print(f"vthr_v = {levels['vthr']:.4f}")
+    print(f"threshold_gap_mv = {max(levels['vrst'] - levels['vthm'], levels['vrst'] - levels['vthr']) * 1e3:.2f}")
     return 0
 
 

@@ -38,6 +38,18 @@ def worst_deviation(x, y):
     return float(numpy.max(numpy.abs(_finite(y, "y") - (slope * _finite(x, "x") + intercept))))
 
 
+def fold_deviation(residues_ps, output_ps, gain=2.0):
+    """Worst distance of C - R from gain * |y| plus its mean offset."""
+    residues = _finite(residues_ps, "residues")
+    outputs = _finite(output_ps, "outputs")
+    if residues.size != outputs.size or residues.size < 2:
+        raise ValueError("residues and outputs differ in length or are too short")
+    if not (residues.min() < 0 < residues.max()):
+        raise ValueError("the residues must straddle the fold")
+    error = outputs - gain * numpy.abs(residues)
+    return float(numpy.max(numpy.abs(error - numpy.mean(error))))
+
+
 def code_error_lsb(intervals_ps, codes, bits=6):
     """Worst distance of a code from the straight line fitted through all (interval, code) pairs."""
     codes = _finite(codes, "codes")

@@ -1,61 +1,60 @@
 # ------------------------------------------------------------------
 # trims.py   trim searches on block runs at the corner
 # ------------------------------------------------------------------
-import os
-import re
-import subprocess
-from pathlib import Path
-
-from tdc import measure
-from tdc.corners import ROOT
+from tdc import amplifier, measure, runner
 
 REFERENCE_PS = 160.0
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+INTERVAL_PS = 160.0
+DECK = runner.BENCHES / "reference.sp"
+MAX_STEP_PS = 5.0
 
 
-def figures(text):
-    found = {}
+def parse_codes(text, codes):
+    """Effective reference at each trim code: the interval less the first residue."""
+    references, first = {}, {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+        words = line.split()
+        if not words or words[0] != "code":
+            continue
+        if len(words) != 5:
+            raise ValueError(f"garbled code line: {line!r}")
+        code, interval, first_cycle, residue = int(float(words[1])), *(float(word) for word in words[2:])
+        references[code] = interval - residue
+        first[code] = first_cycle - interval
+    if sorted(references) != sorted(codes):
+        raise ValueError(f"expected trim codes {sorted(codes)}, read {sorted(references)}")
+    return references, first
 
 
-def run_block_deck(bench, env, folder_name):
-    """One block bench with the corner's header and netlist, as signoff would run it."""
-    source = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    folder = Path(env["SIGNOFF_DIR"]) / folder_name
-    folder.mkdir(parents=True, exist_ok=True)
-    text = [source[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + source[1:]
-    (folder / "run.sp").write_text("\n".join(text) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"{bench} block run failed in {folder}")
-    return figures(result.stdout)
-
-
-def effective_references(delays, offset_ps):
-    """Loop reference at each trim code: cell delay less the zero-interval offset."""
-    return {code: delay - offset_ps for code, delay in delays.items()}
+def reference_run(env, gain_code, codes=tuple(range(16)), tag="all"):
+    """Effective reference and first-cycle offset at each listed code, from one run of the core."""
+    path = runner.folder(env, f"reference_{tag}")
+    runner.write_models(path, env)
+    (path / "cases.inc").write_text(".control\n"
+                                    f"set codes = ( {' '.join(str(code) for code in codes)} )\n"
+                                    f"set gain = {gain_code}\n"
+                                    f"set tint = {INTERVAL_PS}p\n"
+                                    f"set tmax = {MAX_STEP_PS}p\n"
+                                    ".endc\n")
+    output, _ = runner.run(DECK, path)
+    return parse_codes(output, codes)
 
 
 def search(env):
-    """Gain trim from time-amplifier runs, then the reference trim from the delay cell."""
-    from tdc import amplifier
+    """Gain trim from time-amplifier runs, then the reference trim from the first cycle of the core."""
+    gain_code, gains, offset = amplifier.search(env)
+    references, first = {}, {}
 
-    gain_code, gains = amplifier.search(env)
-    offset = amplifier.loop_offset(env, gain_code)
+    def reference(code):
+        found, offsets = reference_run(env, gain_code, (code,), f"search_{code}")
+        references.update(found)
+        first.update(offsets)
+        return found[code]
 
-    delay = run_block_deck("tref_delay", env, "trim_tref_delay")
-    delays = {code: delay[f"delay{code}_ps"] for code in range(16) if f"delay{code}_ps" in delay}
-    if len(delays) != 16:
-        raise RuntimeError(f"tref_delay bench printed {len(delays)} of 16 trim delays")
-    tref_code = measure.nearest_code(effective_references(delays, offset), REFERENCE_PS)
-
-    record = Path(env["SIGNOFF_DIR"]) / "trims.txt"
-    record.write_text(f"trim_gain {gain_code} gains {gains}\n"
-                      f"trim_tref {tref_code} offset_ps {offset:.2f}\n"
-                      + "".join(f"code {code} delay_ps {value:.2f}\n" for code, value in delays.items()))
-    return gain_code, tref_code
+    tref_code, _ = measure.bisect_code(reference, REFERENCE_PS, rising=True)
+    record = runner.folder(env, ".") / "trims.txt"
+    record.write_text(f"trim_gain {gain_code} gains {gains} loop_offset_ps {offset:.2f}\n"
+                      f"trim_tref {tref_code}\n"
+                      + "".join(f"code {code} reference_ps {references[code]:.2f} first_offset_ps {first[code]:.2f}\n"
+                                for code in sorted(references)))
+    return gain_code, tref_code, references

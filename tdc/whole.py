@@ -1,194 +1,123 @@
 # ------------------------------------------------------------------
 # whole.py   whole-circuit conversions on transistors
 # ------------------------------------------------------------------
-"""Command benches: python3 -m tdc.whole transfer|agree|throughput|power|wakeup."""
+"""Command benches: python3 -m tdc.whole transfer|agree|throughput|power|power_down|wakeup."""
 import os
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy
 
-from tdc import measure, trims
-from tdc.corners import ROOT
+from tdc import measure, runner, trims
 
-KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DECK = runner.BENCHES / "whole.sp"
+SEQUENCERS = {"cosim": ("whole_cosim.inc", "build/logic/sequencer.vvp", "sequencer.vvp"),
+              "cells": ("whole_cells.inc", "build/logic/sequencer_cells.spice", "sequencer_cells.spice")}
+TRACE = ["v(done)", "v(ready)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(code5)",
+         "v(clk)", "v(xtop.strobe)", "v(stop)"]
 PERIOD_NS = 4.0
 LSB_PS = 5.0
 BITS = 6
-FIRST_START_NS = 160.0
-SPACING_NS = 70.0
+EDGE_PS = 50.0
 WORKERS = int(os.environ.get("TDC_WORKERS", "4"))
 
 
-# ---------------------------------------------------------------- run description
+# ---------------------------------------------------------------- stimulus
+
+@dataclass
+class Event:
+    """One START and STOP pair; a negative interval puts STOP first."""
+    interval_ps: float
+    width_ns: float = 1.0
+    second_start_ns: float = 0.0        # a further START rising this long after STOP, 0 for none
+
 
 @dataclass
 class Run:
     name: str
-    intervals_ps: list
+    events: list
     trim_gain: int
     trim_tref: int
-    sequencer: str = "cosim"            # cosim: RTL in d_cosim; cells: Yosys netlist on transistors
-    spacing_ns: float = SPACING_NS
-    first_start_ns: float = FIRST_START_NS
+    sequencer: str = "cosim"
+    first_ns: float = 175.0             # the bias is within 0.2 mV of its levels 160 ns after PD falls
+    spacing_ns: float = 50.0
+    gaps_ns: tuple = ()                 # spacings from each START to the next, instead of spacing_ns
+    tail_ns: float = 0.0
     pd_release_ns: float = 5.0
-    pulse_ns: float = 1.0
-    extra_ns: float = 0.0
-    step_ps: float = 10.0               # trace grid
-    max_step_ps: float = 20.0
-    clock_stop_ns: float = 0.0          # 0: clock runs to the end
     pd_rise_ns: float = 0.0             # 0: PD stays low after its release
-    repeat_ns: float = 0.0              # START/STOP pairs repeated at this spacing from first_start_ns
-    measure_from_ns: float = 150.0
+    clock_stop_ns: float = 0.0          # 0: the clock runs to the end
+    measure_from_ns: float = 175.0
+    step_ps: float = 10.0
+    max_step_ps: float = 20.0
     results: dict = field(default_factory=dict)
 
     @property
+    def starts_ns(self):
+        gaps = self.gaps_ns or (self.spacing_ns,) * (len(self.events) - 1)
+        if len(gaps) != len(self.events) - 1:
+            raise ValueError(f"{self.name}: {len(self.events)} events need {len(self.events) - 1} gaps")
+        return [self.first_ns + sum(gaps[:k]) for k in range(len(self.events))]
+
+    @property
     def stop_ns(self):
-        return self.first_start_ns + self.spacing_ns * len(self.intervals_ps) + self.extra_ns
+        return self.starts_ns[-1] + self.spacing_ns + self.tail_ns
 
 
-def environment():
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in needed} | {"SIGNOFF_CORNER": os.environ.get("SIGNOFF_CORNER", "")}
-
-
-# ---------------------------------------------------------------- deck
-
-def pulse_train(edges_ns, vdd, edge_ps=50.0, width_ns=1.0):
-    """PWL text of 1 ns pulses rising at each edge."""
+def pulses(rises_ns, widths_ns, vdd):
     points = ["0 0"]
-    for edge in edges_ns:
-        rise = edge * 1e-9
-        fall = rise + width_ns * 1e-9
-        edge_s = edge_ps * 1e-12
-        points += [f"{rise - edge_s / 2:.6e} 0", f"{rise + edge_s / 2:.6e} {vdd}",
-                   f"{fall - edge_s / 2:.6e} {vdd}", f"{fall + edge_s / 2:.6e} 0"]
+    edge = EDGE_PS * 1e-3
+    for rise, width in sorted(zip(rises_ns, widths_ns)):
+        points += [f"{rise - edge / 2:.6f}n 0", f"{rise + edge / 2:.6f}n {vdd}",
+                   f"{rise + width - edge / 2:.6f}n {vdd}", f"{rise + width + edge / 2:.6f}n 0"]
     return " ".join(points)
 
 
-def clock_source(run, vdd):
+def clock(run, vdd):
     high = PERIOD_NS / 2 - 0.06
     if not run.clock_stop_ns:
         return f"VCLK clk_src 0 pulse(0 {vdd} 2n 60p 60p {high}n {PERIOD_NS}n)"
-    cycles = int((run.clock_stop_ns - 2.0) // PERIOD_NS)
     points = ["0 0"]
-    for k in range(cycles):
+    for k in range(int((run.clock_stop_ns - 2.0) // PERIOD_NS)):
         rise = 2.0 + k * PERIOD_NS
         points += [f"{rise:.3f}n 0", f"{rise + 0.06:.3f}n {vdd}", f"{rise + 0.06 + high:.3f}n {vdd}",
                    f"{rise + 0.12 + high:.3f}n 0"]
     return f"VCLK clk_src 0 pwl({' '.join(points)})"
 
 
-def power_down_source(run, vdd):
+def power_down(run, vdd):
     points = f"0 {vdd} {run.pd_release_ns}n {vdd} {run.pd_release_ns + 0.1}n 0"
     if run.pd_rise_ns:
         points += f" {run.pd_rise_ns}n 0 {run.pd_rise_ns + 0.1}n {vdd}"
     return f"VPD pd_src 0 pwl({points})"
 
 
-def sequencer_lines(run, vdd):
-    if run.sequencer == "cells":
-        return [
-            f".include {ROOT}/build/logic/sequencer_cells.spice",
-            "XSEQ clk rst_n pd_in s_hit s_bit s_pd s_arm s_dis_a s_dis_b s_ped_a s_ped_b s_ped_m",
-            "+ code0 code1 code2 code3 code4 code5 done ready vddd 0 sequencer_cells",
-        ]
-    # a vector port of the RTL arrives most significant bit first
-    return [
-        f".model seq_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/logic/sequencer.vvp\"] delay=400p",
-        f".model seq_in adc_bridge in_low={0.5 * vdd:.3f} in_high={0.5 * vdd:.3f} rise_delay=10p fall_delay=10p",
-        f".model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-        "ASEQIN [clk rst_n pd_in s_hit s_bit] [d_clk d_rst_n d_pd_in d_hit d_bit] seq_in",
-        "ASEQ [d_clk d_rst_n d_pd_in d_hit d_bit] [d_pd d_arm d_dis_a d_dis_b d_ped_a d_ped_b d_ped_m",
-        "+ d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_ready] seq_cosim",
-        "ASEQOUT [d_pd d_arm d_dis_a d_dis_b d_ped_a d_ped_b d_ped_m d_code5 d_code4 d_code3 d_code2 d_code1 d_code0",
-        "+ d_done d_ready] [s_pd s_arm s_dis_a s_dis_b s_ped_a s_ped_b s_ped_m code5 code4 code3 code2 code1 code0",
-        "+ done ready] seq_out",
-    ]
-
-
-def deck(run, env, trace):
-    vdd = float(env["SIGNOFF_VDD"])
-    starts = [run.first_start_ns + k * run.spacing_ns for k in range(len(run.intervals_ps))]
-    if run.repeat_ns:
-        count = int((run.stop_ns - run.first_start_ns) // run.repeat_ns)
-        starts = [run.first_start_ns + k * run.repeat_ns for k in range(count)]
-        run.intervals_ps = [run.intervals_ps[0]] * count
-    stops = [start + interval / 1000.0 for start, interval in zip(starts, run.intervals_ps)]
-    gain_bits = [(run.trim_gain >> bit) & 1 for bit in range(4)]
-    tref_bits = [(run.trim_tref >> bit) & 1 for bit in range(4)]
-    lines = [
-        f"gasket-tof whole circuit, {run.name}",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {KIT_CELLS}",
-        f".include {ROOT}/circuits/gasket_tof.spice",
-        "",
-        "* supplies",
-        f"VDDA vdda 0 {vdd}",
-        f"VDDD vddd 0 {vdd}",
-        "",
-        "* clock, reset and power-down through a source impedance",
-        clock_source(run, vdd),
-        "RCLK clk_src clk 100",
-        "CCLK clk 0 5f",
-        f"VRST rst_src 0 pwl(0 0 3n 0 3.1n {vdd})",
-        "RRST rst_src rst_n 1k",
-        power_down_source(run, vdd),
-        "RPD pd_src pd_in 1k",
-        "",
-        "* interval edges, 1 ns pulses with 50 ps edges",
-        f"VSTART start_src 0 pwl({pulse_train(starts, vdd, width_ns=run.pulse_ns)})",
-        "RSTART start_src start 50",
-        f"VSTOP stop_src 0 pwl({pulse_train(stops, vdd, width_ns=run.pulse_ns)})",
-        "RSTOP stop_src stop 50",
-        "",
-        "* static trims",
-    ]
-    for bit, value in enumerate(gain_bits):
-        lines += [f"VTG{bit} tg{bit}_src 0 {vdd * value}", f"RTG{bit} tg{bit}_src tg{bit} 1k"]
-    for bit, value in enumerate(tref_bits):
-        lines += [f"VTT{bit} tt{bit}_src 0 {vdd * value}", f"RTT{bit} tt{bit}_src tt{bit} 1k"]
-    lines += [
-        "",
-        "* macro",
-        "XTOP vdda 0 vddd 0 s_pd s_arm s_dis_a s_dis_b s_ped_a s_ped_b s_ped_m s_hit s_bit",
-        "+ start stop tg0 tg1 tg2 tg3 tt0 tt1 tt2 tt3 gasket_tof",
-        "",
-        "* sequencer",
-    ]
-    lines += sequencer_lines(run, vdd)
-    lines += [
-        "CDONE done 0 5f",
-        "CREADY ready 0 5f",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(trace),
-        f"tran {run.step_ps}p {run.stop_ns}n 0 {run.max_step_ps}p",
-        "linearize " + " ".join(trace),
-        "set wr_singlescale",
-        "wrdata trace.txt " + " ".join(trace),
-        f"meas tran supply_a avg i(VDDA) from={run.measure_from_ns}n to={run.stop_ns}n",
-        f"meas tran supply_d avg i(VDDD) from={run.measure_from_ns}n to={run.stop_ns}n",
-        ".endc",
-        ".end",
-    ]
+def stimulus(run, vdd):
+    starts, start_widths, stops, stop_widths = [], [], [], []
+    for begin, event in zip(run.starts_ns, run.events):
+        start = begin + max(0.0, -event.interval_ps) / 1000.0
+        stop = begin + max(0.0, event.interval_ps) / 1000.0
+        starts.append(start)
+        start_widths.append(event.width_ns)
+        stops.append(stop)
+        stop_widths.append(event.width_ns)
+        if event.second_start_ns:
+            starts.append(stop + event.second_start_ns)
+            start_widths.append(1.0)
+    params = {f"tgb{bit}": (run.trim_gain >> bit) & 1 for bit in range(4)}
+    params |= {f"ttb{bit}": (run.trim_tref >> bit) & 1 for bit in range(4)}
+    lines = [".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+             clock(run, vdd), power_down(run, vdd),
+             f"VSTA start_src 0 pwl({pulses(starts, start_widths, vdd)})",
+             f"VSTO stop_src 0 pwl({pulses(stops, stop_widths, vdd)})",
+             ".control",
+             f"set tstep = {run.step_ps}p", f"set tstop = {run.stop_ns}n", f"set tmax = {run.max_step_ps}p",
+             f"set tfrom = {run.measure_from_ns}n",
+             ".endc"]
     return "\n".join(lines) + "\n"
 
 
-TRACE = ["v(done)", "v(ready)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(code5)",
-         "v(clk)", "v(xtop.strobe)", "v(stop)"]
-
-
-# ---------------------------------------------------------------- parsing
+# ---------------------------------------------------------------- trace
 
 def crossings(time, value, level, rising=True):
     above = value > level
@@ -233,44 +162,39 @@ def read_slack(time, signals, vdd):
 # ---------------------------------------------------------------- running
 
 def simulate(run, env):
-    folder = Path(env["SIGNOFF_DIR"]) / run.name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(run, env, TRACE))
-    clock = time.time()
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    run.results["cpu_s"] = usage.ru_utime + usage.ru_stime
-    run.results["wall_s"] = time.time() - clock
-    output = (folder / "run.log").read_text()
-    if process.returncode != 0 or not (folder / "trace.txt").exists():
-        raise RuntimeError(f"ngspice failed in {folder}")
-    vdd = float(env["SIGNOFF_VDD"])
-    trace_time, signals = read_trace(folder / "trace.txt", TRACE)
-    run.results["events"] = conversions(trace_time, signals, vdd)
-    run.results["slack_ns"] = read_slack(trace_time, signals, vdd)
-    stops = crossings(trace_time, signals["v(stop)"], vdd / 2)
-    run.results["stops"] = stops
-    for line in output.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[1] == "=" and words[0] in ("supply_a", "supply_d"):
-            run.results[words[0]] = float(words[2])
+    path = runner.folder(env, run.name)
+    include, built, name = SEQUENCERS[run.sequencer]
+    runner.write_models(path, env, [runner.kit_cells(), runner.ROOT / "circuits" / "gasket_tof.spice"])
+    runner.link(path, runner.ROOT / built, name)
+    (path / "sequencer.inc").write_text(f".include {runner.BENCHES / include}\n")
+    (path / "stimulus.inc").write_text(stimulus(run, env["vdd"]))
+    output, cpu = runner.run(DECK, path)
+    run.results["cpu_s"] = cpu
+    if not (path / "trace.txt").exists():
+        raise RuntimeError(f"no trace in {path}")
+    time, signals = read_trace(path / "trace.txt", TRACE)
+    run.results["events"] = conversions(time, signals, env["vdd"])
+    run.results["slack_ns"] = read_slack(time, signals, env["vdd"])
+    run.results["stops"] = crossings(time, signals["v(stop)"], env["vdd"] / 2)
+    found = runner.figures(output)
+    for key in ("supply_a", "supply_d"):
+        if key not in found:
+            raise RuntimeError(f"{path}: no {key} in the run output")
+        run.results[key] = found[key]
     return run
 
 
 def match_codes(run):
-    """One code per interval: the first DONE after each STOP."""
-    events = run.results["events"]
+    """One code and latency per event: the first DONE after the later of its two edges."""
+    done = run.results["events"]
     codes, latencies = [], []
-    for stop in run.results["stops"]:
-        after = [(t, code) for t, code in events if t > stop]
+    for begin, event in zip(run.starts_ns, run.events):
+        later = (begin + abs(event.interval_ps) / 1000.0) * 1e-9
+        after = [(t, code) for t, code in done if t > later]
         if not after:
-            raise RuntimeError(f"{run.name}: no DONE after the STOP at {stop * 1e9:.1f} ns")
+            raise RuntimeError(f"{run.name}: no DONE after the edges at {later * 1e9:.1f} ns")
         codes.append(after[0][1])
-        latencies.append((after[0][0] - stop) * 1e9)
-    if len(codes) != len(run.intervals_ps):
-        raise RuntimeError(f"{run.name}: {len(codes)} STOP edges for {len(run.intervals_ps)} intervals")
+        latencies.append((after[0][0] - later) * 1e9)
     return codes, latencies
 
 
@@ -279,24 +203,29 @@ def run_all(runs, env):
         return list(pool.map(lambda run: simulate(run, env), runs))
 
 
-def split(intervals, per_run):
-    return [intervals[i:i + per_run] for i in range(0, len(intervals), per_run)]
-
-
 def centres(count):
     """Code-centre intervals spread over 0 to 320 ps."""
     step = 2 ** BITS // count
     return [(k * step + step // 2 + 0.5) * LSB_PS for k in range(count)]
 
 
-# ---------------------------------------------------------------- benches
+def split(events, runs):
+    """The events in nearly equal runs, each kept under ten minutes of CPU."""
+    size, extra = divmod(len(events), runs)
+    chunks, begin = [], 0
+    for index in range(runs):
+        end = begin + size + int(index < extra)
+        chunks.append(events[begin:end])
+        begin = end
+    return [chunk for chunk in chunks if chunk]
 
-def convert(name, intervals, env, per_run=8, **options):
-    gain_code, tref_code = trims.search(env)
+
+def convert(name, events, env, runs, **options):
+    gain_code, tref_code, _ = trims.search(env)
     print(f"trim_gain = {gain_code}")
     print(f"trim_tref = {tref_code}")
     runs = [Run(f"{name}_{index}", chunk, gain_code, tref_code, **options)
-            for index, chunk in enumerate(split(intervals, per_run))]
+            for index, chunk in enumerate(split(events, runs))]
     run_all(runs, env)
     codes, latencies, slacks = [], [], []
     for run in runs:
@@ -304,115 +233,115 @@ def convert(name, intervals, env, per_run=8, **options):
         codes += run_codes
         latencies += run_latencies
         slacks.append(run.results["slack_ns"])
-    log = Path(env["SIGNOFF_DIR"]) / f"{name}_codes.txt"
-    log.write_text("".join(f"{t:8.2f} {c:3d}\n" for t, c in zip(intervals, codes)))
-    record_cpu(env, runs)
+    record = runner.folder(env, ".") / f"{name}_codes.txt"
+    record.write_text("".join(f"{event.interval_ps:8.2f} {event.width_ns:5.1f} {event.second_start_ns:4.1f} {code:3d}\n"
+                              for event, code in zip(events, codes)))
     return codes, latencies, min(slacks)
 
 
+# ---------------------------------------------------------------- benches
+
 def bench_transfer(env):
     intervals = centres(32)
-    codes, latencies, slack = convert("transfer", intervals, env)
+    codes, latencies, slack = convert("transfer", [Event(t) for t in intervals], env, runs=6)
     print(f"max_error_lsb = {measure.code_error_lsb(intervals, codes):.3f}")
     print(f"ideal_error_lsb = {measure.ideal_code_error_lsb(intervals, codes):.3f}")
     print(f"conversion_ns = {max(latencies):.2f}")
     print(f"bit_slack_ns = {slack:.3f}")
 
 
+# second-edge cases, each an interval of the sixteen so that its code can be compared
+SECOND_START = (72.5, 252.5)
+WIDE_PULSES = (112.5, 212.5)
+OUT_OF_RANGE = ((470.0, 63), (1000.0, 63), (-150.0, 0))
+
+
 def bench_agree(env):
     intervals = centres(16)
-    edge_cases = [2.5, 317.5]
-    codes, latencies, slack = convert("agree", intervals + edge_cases, env)
-    print(f"max_error_lsb = {measure.code_error_lsb(intervals, codes[:16]):.3f}")
-    print(f"ideal_error_lsb = {measure.ideal_code_error_lsb(intervals, codes[:16]):.3f}")
-    print(f"code_at_2p5 = {codes[16]}")
-    print(f"code_at_317p5 = {codes[17]}")
-    print(f"conversion_ns = {max(latencies):.2f}")
+    events = [Event(t) for t in intervals]
+    events += [Event(t) for t, _ in OUT_OF_RANGE]
+    events += [Event(t, second_start_ns=6.0) for t in SECOND_START]
+    events += [Event(t, width_ns=20.0) for t in WIDE_PULSES]
+    codes, latencies, slack = convert("agree", events, env, runs=4)
+    fitted = codes[:16]
+    print(f"max_error_lsb = {measure.code_error_lsb(intervals, fitted):.3f}")
+    print(f"ideal_error_lsb = {measure.ideal_code_error_lsb(intervals, fitted):.3f}")
+    ranged = codes[16:16 + len(OUT_OF_RANGE)]
+    for (interval, _), code in zip(OUT_OF_RANGE, ranged):
+        print(f"code_at_{interval:g}ps = {code}".replace("-", "m").replace(".", "p"))
+    print(f"out_of_range_errors = {sum(int(code != want) for (_, want), code in zip(OUT_OF_RANGE, ranged))}")
+    reference = dict(zip(intervals, fitted))
+    later = list(zip(events[16 + len(OUT_OF_RANGE):], codes[16 + len(OUT_OF_RANGE):]))
+    print(f"second_edge_errors = {sum(int(code != reference[event.interval_ps]) for event, code in later)}")
+    print(f"conversion_ns = {max(latencies[:16]):.2f}")
     print(f"bit_slack_ns = {slack:.3f}")
 
 
 def bench_power(env):
-    gain_code, tref_code = trims.search(env)
-    intervals = [37.5, 287.5]
-    run = Run("power", intervals, gain_code, tref_code, sequencer="cells", spacing_ns=100.0,
-              measure_from_ns=FIRST_START_NS, extra_ns=0.0)
+    """10 MS/s: two conversions 100 ns apart, supplies averaged over the second period."""
+    gain_code, tref_code, _ = trims.search(env)
+    run = Run("power", [Event(37.5), Event(287.5)], gain_code, tref_code, spacing_ns=100.0,
+              measure_from_ns=175.0 + 100.0, tail_ns=0.0)
     simulate(run, env)
     match_codes(run)
-    vdd = float(env["SIGNOFF_VDD"])
-    power = vdd * (abs(run.results["supply_a"]) + abs(run.results["supply_d"]))
+    power = env["vdd"] * (abs(run.results["supply_a"]) + abs(run.results["supply_d"]))
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"analog_ua = {abs(run.results['supply_a']) * 1e6:.2f}")
     print(f"digital_ua = {abs(run.results['supply_d']) * 1e6:.2f}")
-    record_cpu(env, [run])
 
 
 def bench_power_down(env):
-    run = Run("power_down", [162.5], 8, 8, sequencer="cells", clock_stop_ns=222.0, pd_rise_ns=226.0,
-              extra_ns=120.0, measure_from_ns=290.0)
+    """One conversion, then CLK stops and PD rises; the analog supply averaged from 64 to 124 ns after."""
+    run = Run("power_down", [Event(162.5)], 8, 8, clock_stop_ns=222.0, pd_rise_ns=226.0, tail_ns=125.0,
+              measure_from_ns=290.0)
     simulate(run, env)
     match_codes(run)
     print(f"idd_ua = {abs(run.results['supply_a']) * 1e6:.4f}")
-    record_cpu(env, [run])
 
 
 def bench_wakeup(env):
-    gain_code, tref_code = trims.search(env)
-    # The kit-cell sequencer took over 50 minutes of CPU for this run, beyond the CI budget,
-    # so the wake-up runs the RTL in d_cosim until the netlist run can be split.
-    run = Run("wakeup", [162.5], gain_code, tref_code, sequencer="cosim", first_start_ns=120.0,
-              repeat_ns=10.0, extra_ns=140.0)
+    """Conversions from READY on; the first whose code equals the settled one ends the wake-up."""
+    gain_code, tref_code, _ = trims.search(env)
+    events = [Event(162.5) for _ in range(3)]
+    run = Run("wakeup", events, gain_code, tref_code, first_ns=130.0, spacing_ns=45.0, tail_ns=0.0,
+              measure_from_ns=130.0)
     simulate(run, env)
-    events = run.results["events"]
-    if len(events) < 2:
+    done = run.results["events"]
+    if len(done) < 2:
         raise RuntimeError("fewer than two conversions after wake-up")
-    wake = measure.first_correct(events, events[-1][1], run.pd_release_ns * 1e-9)
+    wake = measure.first_correct(done, done[-1][1], run.pd_release_ns * 1e-9)
     print(f"wakeup_ns = {wake * 1e9:.2f}")
-    print(f"settled_code = {events[-1][1]}")
-    record_cpu(env, [run])
+    print(f"settled_code = {done[-1][1]}")
 
 
 def bench_throughput(env):
-    gain_code, tref_code = trims.search(env)
-    intervals = [12.5, 307.5, 162.5, 157.5]
-    spacings = [50.0, 70.0]
-    runs = [Run(f"throughput_{int(spacing)}", list(intervals), gain_code, tref_code, spacing_ns=spacing)
-            for spacing in spacings]
-    run_all(runs, env)
-    working = []
-    for spacing, run in zip(spacings, runs):
-        try:
-            codes, _ = match_codes(run)
-        except RuntimeError as missing:
-            print(f"# {spacing:.0f} ns: {missing}", file=sys.stderr)
-            continue
-        error = measure.ideal_code_error_lsb(intervals, codes)
-        print(f"error_at_{int(spacing)}ns_lsb = {error:.2f}")
-        if error <= 1.0:
-            working.append(spacing)
-    if not working:
-        raise RuntimeError("no spacing gave every code within 1 LSB")
-    print(f"period_ns = {min(working):.1f}")
-    record_cpu(env, runs)
-
-
-def record_cpu(env, runs):
-    path = Path(env["SIGNOFF_DIR"]) / "cpu.txt"
-    with open(path, "a") as handle:
-        for run in runs:
-            handle.write(f"{run.name} cpu_s {run.results.get('cpu_s', 0):.1f} wall_s {run.results.get('wall_s', 0):.1f}\n")
+    """Full-scale swings back to back: 50 ns, then 44 ns from START to START."""
+    gain_code, tref_code, _ = trims.search(env)
+    intervals = [307.5, 12.5, 307.5]
+    gaps = (50.0, 44.0)
+    run = Run("throughput", [Event(t) for t in intervals], gain_code, tref_code, gaps_ns=gaps, tail_ns=0.0)
+    simulate(run, env)
+    codes, _ = match_codes(run)
+    errors = [abs(code - (t / LSB_PS - 0.5)) for t, code in zip(intervals, codes)]
+    for gap, error in zip(gaps, errors[1:]):
+        print(f"error_at_{gap:g}ns_lsb = {error:.2f}")
+    if errors[0] > 1.0 or errors[1] > 1.0:
+        raise RuntimeError("the conversions at 50 ns spacing are not within 1 LSB")
+    print(f"period_ns = {gaps[1] if errors[2] <= 1.0 else gaps[0]:.1f}")
 
 
 def bench_smoke(env):
     gain_code = int(os.environ.get("TDC_TRIM_GAIN", "8"))
     tref_code = int(os.environ.get("TDC_TRIM_TREF", "8"))
     intervals = [float(value) for value in os.environ.get("TDC_INTERVALS", "162.5").split()]
-    run = Run("smoke", intervals, gain_code, tref_code)
+    run = Run("smoke", [Event(t) for t in intervals], gain_code, tref_code, tail_ns=float(os.environ.get("TDC_TAIL", "50")),
+              first_ns=float(os.environ.get("TDC_FIRST", "150")), measure_from_ns=float(os.environ.get("TDC_FIRST", "150")),
+              max_step_ps=float(os.environ.get("TDC_MAX_STEP", "20")))
     simulate(run, env)
     codes, latencies = match_codes(run)
     for interval, code, latency in zip(intervals, codes, latencies):
         print(f"# {interval:7.2f} ps -> code {code:2d} after {latency:.1f} ns", file=sys.stderr)
     print(f"first_code = {codes[0]}")
-    record_cpu(env, [run])
 
 
 BENCHES = {"smoke": bench_smoke, "transfer": bench_transfer, "agree": bench_agree, "power": bench_power,
@@ -423,7 +352,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print("usage: python3 -m tdc.whole " + "|".join(BENCHES), file=sys.stderr)
         return 2
-    BENCHES[argv[1]](environment())
+    BENCHES[argv[1]](runner.environment())
     return 0
 
 

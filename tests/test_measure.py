@@ -139,3 +139,36 @@ def test_bisect_code_finds_the_nearest_step():
     falling = {code: 200.0 - 3.0 * code for code in range(16)}
     code, _ = measure.bisect_code(lambda c: falling[c], 160.0, rising=False)
     assert abs(falling[code] - 160.0) <= 1.5
+
+
+# ---------------------------------------------------------------- fold
+
+def test_fold_of_an_ideal_amplifier_is_flat():
+    residues = numpy.arange(-10.0, 11.0)
+    assert measure.fold_deviation(residues, 2.0 * numpy.abs(residues) + 24.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_fold_catches_a_kink_and_a_wrong_sign():
+    residues = numpy.arange(-10.0, 11.0)
+    kinked = 2.0 * numpy.abs(residues) + numpy.where(numpy.abs(residues) < 3, 1.0, 0.0)
+    assert measure.fold_deviation(residues, kinked) == pytest.approx(16.0 / 21.0)
+    # no fold at all: the output follows y, not |y|
+    assert measure.fold_deviation(residues, 2.0 * residues) > 9.0
+    # a gain of one instead of two
+    assert measure.fold_deviation(residues, numpy.abs(residues)) > 4.0
+
+
+def test_fold_reads_both_orders():
+    residues = numpy.arange(-10.0, 11.0)
+    outputs = 2.0 * numpy.abs(residues) + 0.1 * residues
+    assert measure.fold_deviation(residues, outputs) == pytest.approx(
+        measure.fold_deviation(residues[::-1], outputs[::-1]))
+
+
+def test_fold_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        measure.fold_deviation([1.0, 2.0, 3.0], [2.0, 4.0, 6.0])
+    with pytest.raises(ValueError):
+        measure.fold_deviation([-1.0, 1.0], [2.0])
+    with pytest.raises(ValueError):
+        measure.fold_deviation([-1.0, 1.0], [2.0, float("nan")])
