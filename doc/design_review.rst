@@ -106,29 +106,93 @@ circuits and logic do about each, and what was simulated.
      - With coincident window edges the first-edge gate is faster and the window longer. The
        zero-interval pedestal carries the stretch, a large residue does not, so the transfer of the
        time amplifier bends near zero input.
-     - Confirmed in simulation (14 to 19 ps of stretch at tt). Faster first-edge gates reduced it
-       from a larger value. Not fixed.
-     - ``fold_dev_ps`` of the time_amp bench. Listed in signoff/pending.
+     - Confirmed in simulation (14 to 19 ps of stretch at tt). The window and its gate are gone:
+       each edge switches its own charge source onto its own capacitor (architecture section 8).
+     - ``fold_linearity_ps`` of the time_amp bench at every corner, held by the fold_linearity row.
    * - SR2
      - blocks
      - A second START or STOP edge after the first hit restarts a discharge and spoils the code.
      - The steering passes START and STOP only while arm is high and hit is low, and the
        discharge latches are set on edges, so a long pulse cannot restart a discharge.
-     - No bench case with 20 ns pulses or a second START has been added yet.
+     - ``second_edge_errors`` of the agree bench at every corner (a second START 6 ns after STOP,
+       and 20 ns pulses), held by the second_edge row.
    * - SR3
      - blocks
      - No row holds the LSB to 5 ps, and an 8 ps reference step can leave it at 5.125 ps.
-     - The transfer and agree benches also print ``ideal_error_lsb``, the worst distance from
-       T / 5 ps - 0.5 without a fit. The reference steps are 3.5 to 7.7 ps, not yet 2.5 ps.
-     - ``ideal_error_lsb`` is printed but not held by a row yet.
+     - The transfer and agree benches print ``ideal_error_lsb``, the worst distance from
+       T / 5 ps - 0.5 without a fit.
+     - The absolute_error row (agree, every corner) and absolute_error_typical (transfer). The
+       reference_step row comes with the corners issue.
    * - SR4
      - blocks
      - With CLK stopped when PD rises, pd never leaves its flop and the analog blocks stay on.
      - The sequencer asserts pd asynchronously from PD and synchronises only its release.
-     - The power_down bench stops CLK 4 ns before PD rises and runs the sequencer as kit cells.
+     - The power_down bench stops CLK 4 ns before PD rises and averages the saved analog supply
+       current from 64 to 124 ns after.
    * - SR5
      - blocks
      - Intervals well above 320 ps give a mid-scale code, because a late hit reads as a 0.
      - A missing hit at a read edge makes that bit and every later one a 1.
-     - The logic bench converts 1 ns (code 63) and -100 ps (code 0). No transistor bench applies
-       an out-of-range interval yet.
+     - The logic bench converts 1 ns (code 63) and -100 ps (code 0). On transistors,
+       ``out_of_range_errors`` of the agree bench (470 ps, 1 ns and -150 ps at every corner), held
+       by the out_of_range row.
+
+3 Findings of the review of the revised architecture
+----------------------------------------------------
+
+The revised architecture (per-edge time amplifier) was reviewed by reading. The table gives the six
+findings, what the circuits and logic now do, and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR10
+     - blocks
+     - A 0.90 V reset level cannot be reached at ss_1v62_m40, where an NMOS follower from 1.62 V
+       tops out near 0.71 V, so the replica comparator stayed silent there.
+     - The reset level is near 0.6 V. The hold follower's current is returned by a matched sink,
+       so the level node carries only their mismatch.
+     - ``vrst_v``, ``vthm_v``, ``vthr_v`` and ``replica_crossing_ps`` of the time_amp bench at
+       every corner. The crossings run comes with the corners issue.
+   * - DR11
+     - blocks
+     - The arming pedestal drives LEAD and LAG, which the arbiter sees; it decides, hit is latched
+       and START and STOP are locked out.
+     - The pedestal edge joins the leg-driver paths behind the arbiter taps. hit, strobe and bit
+       are masked while ped is high and cleared when it ends, and pair A takes its fixed role.
+     - Every whole-circuit run, whose first conversion follows an arming (transfer, agree,
+       wakeup, throughput, power), and the arming case of the logic bench.
+   * - DR12
+     - blocks
+     - A gap between the reset level and the threshold is discharged at a rate set by each
+       capacitor's own value, so capacitor mismatch enters the fold.
+     - The threshold followers are replicas of the reset follower and sit within 10 mV of it.
+     - ``threshold_gap_mv`` of the time_amp bench at every corner. fold_offset_sigma over 30
+       samples comes with the corners issue.
+   * - DR13
+     - blocks
+     - Source mismatch times 2 Tp gives a sign-dependent offset of C - R.
+     - X and Y are 80 um by 2 um sources; the sizing for 0.25 % sigma and the short Tp come with
+       the mismatch runs.
+     - fold_offset_sigma over 30 samples and wakeup_time; the mismatch rows come with the corners
+       issue, so this finding is open.
+   * - DR14
+     - blocks
+     - hit can be read before the bit is strobed, so a growing out-of-range residue gives 56 for
+       470 ps and 7 for -150 ps at ss_1v62_m40.
+     - hit is raised from the strobe, after the bit and role latches have captured.
+     - ``out_of_range_errors`` of the agree bench at every corner (470 ps, 1 ns and -150 ps).
+   * - DR15
+     - blocks
+     - The reference trim cannot have 2.5 ps steps and also cover the spread of d over corners
+       and mismatch.
+     - Not yet done: the comparators for d of at most 3 ps sigma at ss and the delay cell's
+       corner spread of at most 20 ps come with the corners issue.
+     - loop_offset_sigma, reference_step and absolute_error; the trim step is 4.6 ps today
+       (``trims.txt`` of the transfer bench at tt).
