@@ -21,6 +21,7 @@ X2   b   y vdd vss tb_inv wn=2 wp=4
 *------------------------------------------------------------- supply and inputs
 VDD   vdd  0 {vdd}
 VPD   pd_s 0 0
+VPED  ped  0 0                      $ no pedestal request: the bench judges a decision
 VLD   lead_s  0 pwl(0 0 {tedge}    0 {tedge+30p}    {vdd} {tfall} {vdd} {tfall+30p} 0)
 VLG   lag_s   0 pwl(0 0 {tedge+dt} 0 {tedge+dt+30p} {vdd} {tfall} {vdd} {tfall+30p} 0)
 VCL   clr_s   0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0 {tclr} 0 {tclr+30p} {vdd})
@@ -31,7 +32,7 @@ Xdp   pd_s   pd_b vdd 0 tb_inv
 Xdq   pd_b   pd   vdd 0 tb_inv
 
 *------------------------------------------------------------- device under test
-Xdut  vdd 0 pd lead lag clr bit hit strobe arbiter
+Xdut  vdd 0 pd ped lead lag clr bit hit strobe arbiter
 CLB   bit    0 10f
 CLH   hit    0 10f
 CLS   strobe 0 10f
