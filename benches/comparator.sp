@@ -62,12 +62,15 @@ VPD   pd_s   0 {powerdown*vdd}
 VRS   rs_s   0 pwl(0 0 {tres} 0 {tres+30p} {vdd})
 VMA   ma_s   0 pwl(0 {vdd} {tsw} {vdd} {tsw+30p} 0)
 VMB   mb_s   0 pwl(0 0 {tsw+30p} 0 {tsw+60p} {vdd})
+* the comparator clear, high over the dwell as the time amplifier's hold interval
+VCC   cc_s   0 pwl(0 0 {tres} 0 {tres+30p} {vdd} {tsw} {vdd} {tsw+30p} 0)
 VTB   tb_s   0 pwl(0 0 {tb} 0 {tb+1p} 1)
 VTE   te_s   0 {tend}
 Xdpd  pd_s   pd  pdn  vdd 0 tb_drive
 Xdrs  rs_s   rs  rsn  vdd 0 tb_drive
 Xdma  ma_s   ma  man  vdd 0 tb_drive
 Xdmb  mb_s   mb  mbn  vdd 0 tb_drive
+Xdcc  cc_s   clr clrn vdd 0 tb_drive
 
 *------------------------------------------------------------- capacitors, discharge and mux
 XCA   ca     0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side}
@@ -86,7 +89,7 @@ CWM   vm     0 5f
 .ic v(ca)={vref + lprev} v(cb)={vref + level}
 
 *------------------------------------------------------------- device under test
-Xdut  vdda 0 pd ib vth vin out comparator
+Xdut  vdda 0 pd clr ib vth vin out comparator
 CL    out    0 20f
 
 .control

@@ -75,9 +75,9 @@ RSTO  sto_s   stop  50
 
 *------------------------------------------------------------- core
 XTA   vdd 0 pd ibta vrst tg0 tg1 tg2 tg3 lead lag start_m start_r
-+     dis_b ped arm strobe bit cmpm cmpr vcm vcr time_amp
-XCM   vdd 0 pd ibm vthm vcm cmpm comparator
-XCR   vdd 0 pd ibr vthr vcr cmpr comparator
++     dis_b ped arm strobe bit cmpm cmpr vcm vcr hold time_amp
+XCM   vdd 0 pd hold ibm vthm vcm cmpm comparator
+XCR   vdd 0 pd hold ibr vthr vcr cmpr comparator
 XARB  vdd 0 pd ped lead_a lag_a clr bit hit strobe arbiter
 XDLY  vdd 0 pd ibd tt0 tt1 tt2 tt3 cmpr cmpm start stop arm ped hit dis_a dis_b
 +     lead lag lead_a lag_a start_r start_m clr tref_delay

@@ -49,9 +49,9 @@ Xd10  lag_s  lag     vdd 0 tb_drive
 
 *------------------------------------------------------------- amplifier and its comparators
 XTA   vdd 0 pd ibta vrst tg0 tg1 tg2 tg3 lead lag start_m start_r
-+     dis_b ped arm strobe bit cmpm cmpr vcm vcr time_amp
-XCM   vdd 0 pd ibm vthm vcm cmpm comparator
-XCR   vdd 0 pd ibr vthr vcr cmpr comparator
++     dis_b ped arm strobe bit cmpm cmpr vcm vcr hold time_amp
+XCM   vdd 0 pd hold ibm vthm vcm cmpm comparator
+XCR   vdd 0 pd hold ibr vthr vcr cmpr comparator
 
 * next stage, delay-cell and latch inputs
 CLM   cmpm 0 20f

@@ -59,6 +59,10 @@ meas tran ia avg i(vdda) from=$tfrom to=$tstop
 meas tran id avg i(vddd) from=$tfrom to=$tstop
 echo "supply_a = $&ia"
 echo "supply_d = $&id"
+* the supply currents themselves, where the run asks for them (power-down)
+if $?savesupply
+  wrdata supply.txt i(vdda) i(vddd)
+end
 
 .endc
 .end

@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------
 * comparator.spice   PMOS-input crossing detector, 0.6 V threshold
 *-------------------------------------------------------------------
-.subckt comparator vdda vssa pd ib vth vin out
+.subckt comparator vdda vssa pd rst ib vth vin out
 
 *-------------------------------------------------------------------
 * power-down complement
@@ -27,6 +27,7 @@ XM8   m1    vth   tail  vdda sky130_fd_pr__pfet_01v8_lvt W=4    L=0.35 ad=0.58  
 XM9   m1    m1    vssa  vssa sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ short and narrow keeps the mirror pole fast
 XM10  n2    m1    vssa  vssa sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XM11  n2    pd    vssa  vssa sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ output low in pd
+XM15  n2    rst   vssa  vssa sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ clears n2 while the input is held high; the mirror alone took 1.5 ns at ss
 
 *-------------------------------------------------------------------
 * output stage

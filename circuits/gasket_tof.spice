@@ -25,10 +25,10 @@ XBBIT  bit     vssd vssd vddd vddd s_bit sky130_fd_sc_hd__buf_1
 XBIAS  vdda vssa pd ib_ta ib_cmpm ib_cmpr ib_dly ib_arb vrst vthm vthr bias_ref
 
 XTA    vdda vssa pd ib_ta vrst tg0 tg1 tg2 tg3 lead lag start_m start_r
-+      dis_b ped arm strobe bit cmp_m cmp_r vcm vcr time_amp
++      dis_b ped arm strobe bit cmp_m cmp_r vcm vcr hold time_amp
 
-XCM    vdda vssa pd ib_cmpm vthm vcm cmp_m comparator
-XCR    vdda vssa pd ib_cmpr vthr vcr cmp_r comparator
+XCM    vdda vssa pd hold ib_cmpm vthm vcm cmp_m comparator
+XCR    vdda vssa pd hold ib_cmpr vthr vcr cmp_r comparator
 
 XARB   vdda vssa pd ped lead_a lag_a clr bit hit strobe arbiter
 
@@ -55,4 +55,5 @@ Cw_cmp_r  cmp_r  vssa 8f
 Cw_strobe strobe vssa 5f
 Cw_hit    hit    vssa 5f
 Cw_bit    bit    vssa 5f
+Cw_hold   hold   vssa 5f
 .ends

@@ -2,7 +2,7 @@
 * time_amp.spice   per-edge dual-slope time amplifier
 *-------------------------------------------------------------------
 .subckt time_amp vdda vssa pd ib_ta vrst tg0 tg1 tg2 tg3 lead lag start_m start_r
-+ dis_b ped arm strobe bit cmp_m cmp_r vcm vcr
++ dis_b ped arm strobe bit cmp_m cmp_r vcm vcr hold
 
 *-------------------------------------------------------------------
 * power-down complement
@@ -192,6 +192,7 @@ XG35  cona   qan    gan                        vdda vssa ta_nand2
 XG36  conb   qbn    gbn                        vdda vssa ta_nand2
 XG37  gan    gbn    s0n                        vdda vssa ta_nand2
 XI20  s0n    s0                                vdda vssa ta_inv
+XI43  s0n    hold                              vdda vssa ta_inv     $ comparator clear, the same interval as the hold switches
 XI21  gan    gai                               vdda vssa ta_inv
 XI22  gai    gad                               vdda vssa ta_inv
 XI23  gbn    gbi                               vdda vssa ta_inv

@@ -50,6 +50,7 @@ class Run:
     measure_from_ns: float = 175.0
     step_ps: float = 10.0
     max_step_ps: float = 20.0
+    save_supply: bool = False           # write the supply currents to supply.txt
     results: dict = field(default_factory=dict)
 
     @property
@@ -113,6 +114,7 @@ def stimulus(run, vdd):
              ".control",
              f"set tstep = {run.step_ps}p", f"set tstop = {run.stop_ns}n", f"set tmax = {run.max_step_ps}p",
              f"set tfrom = {run.measure_from_ns}n",
+             *(["set savesupply"] if run.save_supply else []),
              ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -293,9 +295,12 @@ def bench_power(env):
 def bench_power_down(env):
     """One conversion, then CLK stops and PD rises; the analog supply averaged from 64 to 124 ns after."""
     run = Run("power_down", [Event(162.5)], 8, 8, clock_stop_ns=222.0, pd_rise_ns=226.0, tail_ns=125.0,
-              measure_from_ns=290.0)
+              measure_from_ns=290.0, save_supply=True)
     simulate(run, env)
     match_codes(run)
+    saved = runner.folder(env, run.name) / "supply.txt"
+    if not saved.exists():
+        raise RuntimeError(f"no supply currents in {saved}")
     print(f"idd_ua = {abs(run.results['supply_a']) * 1e6:.4f}")
 
 

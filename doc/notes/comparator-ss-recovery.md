@@ -24,6 +24,15 @@ but not at ss_1v62_m40, and it added 60 to 150 ps of delay.
 
 ## 3 Fix
 
-Open. The bench starts the next ramp 2 ns after the switch so that the delays can be measured at
-every corner. In the loop the discharge starts within a few gate delays of the switch, and the
-reset-dominant discharge latch of the time amplifier would then lose the start at ss_1v62_m40.
+The comparator gained a clear input, rst, which pulls n2 to vssa through an NMOS of W=0.84 while the
+time amplifier holds the comparator inputs at vhold (its hold output, the same interval as the hold
+switches). n2 then starts from the state that an input above the threshold gives, and out is low
+within a few gate delays instead of after the mirror has slewed n2 down.
+
+Before the clear, the time_amp bench at ss_1v62_m40 stopped in its first trim run: pair B's first
+residue came 1.6 ns after the pedestal's crossing, its comparators were still high when the discharge
+started, and the reset-dominant discharge latch lost the start (`signoff sim signoff/tdc.toml time_amp
+--corner ss_1v62_m40`, "cycle 0: replica crossing 6572.4 ps lies outside its cycle"). With the clear
+the same command ran to its end: gain 2.0406 at trim code 9, replica crossing 2313 ps. In the
+comparator bench at ss_1v62_m40, with rst high over the dwell as in the time amplifier, recovery_ps
+was 0 and the out-of-reset fall 0.41 ns; the delay at 100 mV was 974 ps.
