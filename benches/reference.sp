@@ -1,8 +1,9 @@
 reference core, first-cycle residue at 160 ps for reference trim codes
 
 *------------------------------------------------------------- models, cells and settings
-* signoff.inc names the corner's models and the cells; cases.inc sets the reference codes,
-* the gain code, the interval and tmax
+* signoff.inc names the corner's models, the cells, the kit's standard cells and the top level;
+* cases.inc sets the reference codes, the gain code, the interval and tmax. The core runs inside
+* the top level, so that its wire loads and buffers set the delays as in the whole circuit.
 .include signoff.inc
 .include cases.inc
 
@@ -25,21 +26,9 @@ reference core, first-cycle residue at 160 ps for reference trim codes
 .param tpde  = 2.5n
 .param tst   = 3n
 
-*------------------------------------------------------------- bench drivers
-.subckt tb_inv a y vdd vss wn=1 wp=2
-XMN  y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP  y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-.subckt tb_drive src y vdd vss
-RS   src a 1k
-X1   a   b vdd vss tb_inv wn=1 wp=2
-X2   b   y vdd vss tb_inv wn=2 wp=4
-.ends
-
-*------------------------------------------------------------- supply, bias and trims
-VDD   vdd  0 {vdd}
-XBIAS vdd 0 pd ibta ibm ibr ibd iba vrst vthm vthr bias_ref
+*------------------------------------------------------------- supplies and trims
+VDDA  vdda 0 {vdd}
+VDDD  vddd 0 {vdd}
 VG0   g0_s 0 {gb0*vdd}
 VG1   g1_s 0 {gb1*vdd}
 VG2   g2_s 0 {gb2*vdd}
@@ -58,51 +47,45 @@ RT2   t2_s tt2 1k
 RT3   t3_s tt3 1k
 
 *------------------------------------------------------------- sequencer levels and interval
-VPD   pd_s    0 0
-VPED  ped_s   0 pwl(0 {vdd} {tpde} {vdd} {tpde+tedge} 0)
-VARM  arm_s   0 pwl(0 0 {tarm} 0 {tarm+tedge} {vdd})
-VDA   dis_a_s 0 0
-VDB   dis_b_s 0 0
+VPD   s_pd    0 0
+VPED  s_ped   0 pwl(0 {vdd} {tpde} {vdd} {tpde+tedge} 0)
+VARM  s_arm   0 pwl(0 0 {tarm} 0 {tarm+tedge} {vdd})
+VDA   s_dis_a 0 0
+VDB   s_dis_b 0 0
 VSTA  sta_s   0 pwl(0 0 {tst} 0 {tst+tedge} {vdd} {tst+1n} {vdd} {tst+1n+tedge} 0)
 VSTO  sto_s   0 pwl(0 0 {tst+tint} 0 {tst+tint+tedge} {vdd} {tst+tint+1n} {vdd} {tst+tint+1n+tedge} 0)
-Xd1   pd_s    pd    vdd 0 tb_drive
-Xd2   ped_s   ped   vdd 0 tb_drive
-Xd3   arm_s   arm   vdd 0 tb_drive
-Xd4   dis_a_s dis_a vdd 0 tb_drive
-Xd5   dis_b_s dis_b vdd 0 tb_drive
 RSTA  sta_s   start 50
 RSTO  sto_s   stop  50
 
-*------------------------------------------------------------- core
-XTA   vdd 0 pd ibta vrst tg0 tg1 tg2 tg3 lead lag start_m start_r
-+     dis_b ped arm strobe bit cmpm cmpr vcm vcr hold time_amp
-XCM   vdd 0 pd hold ibm vthm vcm cmpm comparator
-XCR   vdd 0 pd hold ibr vthr vcr cmpr comparator
-XARB  vdd 0 pd ped lead_a lag_a clr bit hit strobe arbiter
-XDLY  vdd 0 pd ibd tt0 tt1 tt2 tt3 cmpr cmpm start stop arm ped hit dis_a dis_b
-+     lead lag lead_a lag_a start_r start_m clr tref_delay
+*------------------------------------------------------------- macro
+XTOP  vdda 0 vddd 0 s_pd s_arm s_dis_a s_dis_b s_ped s_hit s_bit
++     start stop tg0 tg1 tg2 tg3 tt0 tt1 tt2 tt3 gasket_tof
 
-* next stage, the sequencer's input buffers
-CLH   hit 0 5f
-CLB   bit 0 5f
+* the sequencer's input pins
+CLH   s_hit 0 5f
+CLB   s_bit 0 5f
+
+* The ramp-source enable starts cleared, as power-down leaves it. The operating point may
+* pick either state, and a set enable spares the first ramp its 4 ps kick on the mirror gate.
+.ic v(xtop.xdly.en)=0
 
 .control
 set num_threads=1
-save lead lag cmpr cmpm start stop
+save xtop.lead xtop.lag xtop.cmp_r xtop.cmp_m start stop vdda
 foreach code_value $codes
   alterparam code = $code_value
   alterparam gain = $gain
   alterparam tint = $tint
   reset
   tran 1p 6n 0 $tmax
-  meas tran vdd_v find v(vdd) at=0.1n
+  meas tran vdd_v find v(vdda) at=0.1n
   let level = 0.5*vdd_v
   meas tran t_start when v(start)=$&level rise=1 td=2.8n
   meas tran t_stop  when v(stop)=$&level rise=1 td=2.8n
-  meas tran t_r     when v(cmpr)=$&level rise=1 td=2.8n
-  meas tran t_c     when v(cmpm)=$&level rise=1 td=2.8n
-  meas tran t_lead  when v(lead)=$&level rise=1 td=2.8n
-  meas tran t_lag   when v(lag)=$&level rise=1 td=2.8n
+  meas tran t_r     when v(xtop.cmp_r)=$&level rise=1 td=2.8n
+  meas tran t_c     when v(xtop.cmp_m)=$&level rise=1 td=2.8n
+  meas tran t_lead  when v(xtop.lead)=$&level rise=1 td=2.8n
+  meas tran t_lag   when v(xtop.lag)=$&level rise=1 td=2.8n
   let interval_ps = (t_stop - t_start)*1e12
   let first_ps    = (t_c - t_r)*1e12
   let residue_ps  = (t_lag - t_lead)*1e12

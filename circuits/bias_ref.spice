@@ -43,8 +43,11 @@ XRB   nr    nd    vssa  sky130_fd_pr__res_high_po W=1.0 L=59
 XPND  nd    pb    vdda  vdda  sky130_fd_pr__pfet_01v8 W=8.5  L=1.0  ad=2.465 as=2.465 pd=17.58 ps=17.58  $ 10 uA into the stack, a copy of XP1
 XND   nd    nd    nd1   vssa  sky130_fd_pr__nfet_01v8 W=30   L=0.5  ad=8.7   as=8.7   pd=60.58 ps=60.58  $ near weak inversion, 1.34 V for the pair at tt
 XND2  nd1   nd1   vssa  vssa  sky130_fd_pr__nfet_01v8 W=30   L=0.5  ad=8.7   as=8.7   pd=60.58 ps=60.58
+XSDN  nr    pd    vssa  vssa  sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ follower gates to vssa in pd
 
 * reset level follower, 40 uA
+* In pd the string is open and nr must be held low. Left floating near 0.6 V, it kept the followers
+* on, and they sourced 26 uA at ff_1v98_85 into the time amplifier's capacitors held at vssa.
 XFR1  vdda  nr    vrst  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58    $ 10 uA each, the density of the threshold followers
 XFR2  vdda  nr    vrst  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58 
 XFR3  vdda  nr    vrst  vssa  sky130_fd_pr__nfet_01v8 W=3.5  L=0.5  ad=1.015 as=1.015 pd=7.58  ps=7.58 
