@@ -38,6 +38,8 @@ charge source onto its own capacitor: LEAD switches source X, LAG source Y, and 
 after the later edge stops both. The capacitor voltages differ by I times the interval, with no gate
 that sees both edges, and the fold moves into the role latch, which picks which capacitor goes to
 the main slice. The zero-interval pedestal slots of the replicas and their short resets went with
-the window. In the time_amp bench at tt (trim code 8, the bench's command run outside CI through
-the tt header with reltol 1e-4) the fold linearity for y from -10 to 10 ps was 0.82 ps against
-the project row's 0.5 ps; the worst deviation from the line fitted over 0 to 160 ps was 2.7 ps.
+the window. In the time_amp bench at tt_1v80_25 (`signoff sim signoff/tdc.toml time_amp --corner
+tt_1v80_25`, trim code 8, with the comparator clear) C - R was 2.24 |y| - 0.1 ps for y from -10 to
+10 ps, without a kink at the fold, and the fold linearity was 1.30 ps against the project row's
+0.5 ps. The local gain of 2.24 near y = 0 against 2.00 fitted over 0 to 160 ps is a separate
+failure, and the worst deviation from that fitted line was 3.4 ps.
