@@ -22,9 +22,11 @@ reference core, first-cycle residue at 160 ps for reference trim codes
 .param tedge = 30p
 
 * timeline: both pairs reset, arming pedestal, START and STOP
+* START waits 3.5 ns after the pedestal, because at ss_1v62_m40 the comparators need about 1 ns to
+* leave the state that the reset level gave them while arming.
 .param tarm  = 1n
 .param tpde  = 2.5n
-.param tst   = 3n
+.param tst   = 6n
 
 *------------------------------------------------------------- supplies and trims
 VDDA  vdda 0 {vdd}
@@ -77,15 +79,15 @@ foreach code_value $codes
   alterparam gain = $gain
   alterparam tint = $tint
   reset
-  tran 1p 6n 0 $tmax
+  tran 1p 11n 0 $tmax
   meas tran vdd_v find v(vdda) at=0.1n
   let level = 0.5*vdd_v
-  meas tran t_start when v(start)=$&level rise=1 td=2.8n
-  meas tran t_stop  when v(stop)=$&level rise=1 td=2.8n
-  meas tran t_r     when v(xtop.cmp_r)=$&level rise=1 td=2.8n
-  meas tran t_c     when v(xtop.cmp_m)=$&level rise=1 td=2.8n
-  meas tran t_lead  when v(xtop.lead)=$&level rise=1 td=2.8n
-  meas tran t_lag   when v(xtop.lag)=$&level rise=1 td=2.8n
+  meas tran t_start when v(start)=$&level rise=1 td=5.8n
+  meas tran t_stop  when v(stop)=$&level rise=1 td=5.8n
+  meas tran t_r     when v(xtop.cmp_r)=$&level rise=1 td=5.8n
+  meas tran t_c     when v(xtop.cmp_m)=$&level rise=1 td=5.8n
+  meas tran t_lead  when v(xtop.lead)=$&level rise=1 td=5.8n
+  meas tran t_lag   when v(xtop.lag)=$&level rise=1 td=5.8n
   let interval_ps = (t_stop - t_start)*1e12
   let first_ps    = (t_c - t_r)*1e12
   let residue_ps  = (t_lag - t_lead)*1e12

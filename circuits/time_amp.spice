@@ -192,7 +192,10 @@ XG35  cona   qan    gan                        vdda vssa ta_nand2
 XG36  conb   qbn    gbn                        vdda vssa ta_nand2
 XG37  gan    gbn    s0n                        vdda vssa ta_nand2
 XI20  s0n    s0                                vdda vssa ta_inv
-XI43  s0n    hold                              vdda vssa ta_inv     $ comparator clear, the same interval as the hold switches
+* comparator clear, over the hold interval and while arming
+* The comparators sit at the reset level while arming, within a millivolt of their threshold at
+* ss_1v62_m40, and they were still high when ped fell, so the delay cell took them for crossings.
+XG38  s0n    pedn   hold                       vdda vssa ta_nand2
 XI21  gan    gai                               vdda vssa ta_inv
 XI22  gai    gad                               vdda vssa ta_inv
 XI23  gbn    gbi                               vdda vssa ta_inv
