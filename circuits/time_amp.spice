@@ -421,8 +421,8 @@ XMP3 out c  vdda vdda sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={wp*0.29} as={wp*
 * ta_sinv   leg gate driver between vdda and the leg-gate bias
 *-------------------------------------------------------------------
 .subckt ta_sinv in out vdda vlow vssa
-* W=6 (was 2) settles the leg gate onto its rail sooner. The leg takes its full current only in
-* the last tens of millivolts of that fall, and until then the source current charges ncx.
+* The leg takes its full current only in the last tens of millivolts of its gate's fall, and until
+* then the source current charges ncx, so the pull-down is three times the pull-up's strength.
 XMN  out in vlow vssa sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP  out in vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ta_sinv
