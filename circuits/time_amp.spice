@@ -236,9 +236,12 @@ XI8   s4     s4n                               vdda vssa ta_inv
 *-------------------------------------------------------------------
 * discharge latches and slice switch drivers
 *-------------------------------------------------------------------
-XL5   cmp_m  pd     qmn    qm                  vdda vssa ta_nor3 wn=0.84 wp=5
+* both latches cleared in pd and while arming, where the comparator clear hides every crossing
+XG39  pd     ped    pdpn                       vdda vssa ta_nor2
+XI44  pdpn   pdp                               vdda vssa ta_inv
+XL5   cmp_m  pdp    qmn    qm                  vdda vssa ta_nor3 wn=0.84 wp=5
 XL6   start_m qm    qmn                        vdda vssa ta_nor2 wn=0.84 wp=3.4
-XL7   cmp_r  pd     qrn    qr                  vdda vssa ta_nor3 wn=0.84 wp=5
+XL7   cmp_r  pdp    qrn    qr                  vdda vssa ta_nor3 wn=0.84 wp=5
 XL8   start_r qr    qrn                        vdda vssa ta_nor2 wn=0.84 wp=3.4
 
 XG11  qm     s1     hmxa                       vdda vssa ta_nand2
