@@ -107,7 +107,7 @@ XMPYB yb     pd     vssa   vssa sky130_fd_pr__nfet_01v8     W=0.42  L=0.5  ad=0.
 *-------------------------------------------------------------------
 * discharge slices, main and replica, one ratio trim
 *-------------------------------------------------------------------
-XMM0  nsm    ib_ta  vssa   vssa sky130_fd_pr__nfet_01v8     W=42    L=2    ad=12.18  as=12.18  pd=84.58  ps=84.58    $ 38 uA, gain 2.00 near the middle code at tt
+XMM0  nsm    ib_ta  vssa   vssa sky130_fd_pr__nfet_01v8     W=40.3  L=2    ad=11.69  as=11.69  pd=81.18  ps=81.18    $ 37 uA, gain 2.00 near the middle code at tt
 XMM1  nm1    ib_ta  vssa   vssa sky130_fd_pr__nfet_01v8     W=0.42  L=2    ad=0.122  as=0.122  pd=1.42   ps=1.42     $ trim unit, 0.38 uA or 1 % of the slice
 XMM2  nm2    ib_ta  vssa   vssa sky130_fd_pr__nfet_01v8     W=0.84  L=2    ad=0.244  as=0.244  pd=2.26   ps=2.26
 XMM3  nm3    ib_ta  vssa   vssa sky130_fd_pr__nfet_01v8     W=1.68  L=2    ad=0.487  as=0.487  pd=3.94   ps=3.94
@@ -117,7 +117,7 @@ XTM2  nm2    tg1    nsm    vssa sky130_fd_pr__nfet_01v8     W=0.42  L=0.15 ad=0.
 XTM3  nm3    tg2    nsm    vssa sky130_fd_pr__nfet_01v8     W=0.42  L=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
 XTM4  nm4    tg3    nsm    vssa sky130_fd_pr__nfet_01v8     W=0.42  L=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-XMR0  nsr    ib_ta  vssa   vssa sky130_fd_pr__nfet_01v8     W=42    L=2    ad=12.18  as=12.18  pd=84.58  ps=84.58
+XMR0  nsr    ib_ta  vssa   vssa sky130_fd_pr__nfet_01v8     W=40.3  L=2    ad=11.69  as=11.69  pd=81.18  ps=81.18
 XMR1  nr1    ib_ta  vssa   vssa sky130_fd_pr__nfet_01v8     W=0.42  L=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMR2  nr2    ib_ta  vssa   vssa sky130_fd_pr__nfet_01v8     W=0.84  L=2    ad=0.244  as=0.244  pd=2.26   ps=2.26
 XMR3  nr3    ib_ta  vssa   vssa sky130_fd_pr__nfet_01v8     W=1.68  L=2    ad=0.487  as=0.487  pd=3.94   ps=3.94
@@ -307,12 +307,16 @@ XI27  lgp    lgq                               vdda vssa ta_inv
 XI28  lgq    lgr                               vdda vssa ta_inv
 
 * common end, Tp after the later edge
+* Each source's current settles for about 200 ps after its leg turns on. Tp is long enough for the
+* later source to settle before the end, or the charge per picosecond of y falls as y grows.
 XG26  lden   lgen   both                       vdda vssa ta_nor2
 XD8   both   tp1                               vdda vssa ta_inv
 XD9   tp1    tp2                               vdda vssa ta_inv
 XD10  tp2    tp3                               vdda vssa ta_inv
 XD11  tp3    tp4                               vdda vssa ta_inv
-XD12  tp4    endn                              vdda vssa ta_inv wn=1 wp=2
+XD13  tp4    tp5                               vdda vssa ta_inv
+XD14  tp5    tp6                               vdda vssa ta_inv
+XD12  tp6    endn                              vdda vssa ta_inv wn=1 wp=2
 XI19  endn   end                               vdda vssa ta_inv wn=1 wp=2
 
 * dumps take the current back only after the capacitor legs have let go

@@ -15,10 +15,10 @@ SLICE_CURRENT = 40e-6
 TRIM_STEP = 0.0095          # of the slice current, per unit of the binary trim
 MIN_WIDTH = 0.42
 CAPACITANCE = 0.1e-12
-# The gain trim search at tt put 2.00 near the middle code with the slice base at 3.82 times
+# The gain trim search at tt put 2.00 near the middle code with the slice base at 3.664 times
 # the reference diode: the hold and mux charge and the comparators take a few percent of the
 # plain 2 : 1 ratio.
-SLICE_BASE_RATIO = 3.82
+SLICE_BASE_RATIO = 3.664
 
 
 def sizes(tables):

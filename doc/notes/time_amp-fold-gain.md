@@ -86,11 +86,19 @@ lower. At ss_1v62_m40 it is 4 ps earlier. The gain at ss_1v62_m40 was already ou
 before the change (2.0406 at code 9, although the search runs put code 9 near 2.00) and is 2.033
 after it.
 
-## 5 Next attempt
+## 5 Attempt 3
 
-The integration part needs the source node to stay put when a leg switches and while the
-capacitor ramps. A fixed cascode between the source and the switched legs would keep the large
-drain of the 80 um source off ncx and make the node the legs see smaller, at the cost of headroom
-that must be checked at ss_1v62_m40 and ff_1v98_85. The comparator part depends on the comparator's
-recovery after its clear and belongs with that block, unless the capacitor levels can rise
-without a slower replica crossing.
+Tp is two inverters longer (XD13 and XD14 in the end chain, about 35 ps), which the scratch runs
+above had shown to bring the ratio to 1.037 alone. Each source's current then settles before the
+common end. With the leg gate pull-down of attempt 2 kept, the slice base was narrowed from 42 to
+40.3 um so that the trim search lands near the middle code again.
+
+| Corner | Trim code | Gain | fold_linearity_ps | linearity_ps | replica_crossing_ps |
+|---|---|---|---|---|---|
+| tt_1v80_25, Tp only, slice base 42 um | 4 | 1.9894 | 0.35 | 0.95 | 1740.3 |
+| tt_1v80_25, slice base 40.3 um | 8 | 1.9985 | 0.406 | 0.955 | 1744.2 |
+
+Both rows are from `signoff sim signoff/tdc.toml time_amp --corner tt_1v80_25`. The fold linearity
+now meets its 0.5 ps at tt, and the worst deviation from the line fitted over 0 to 160 ps fell
+from 3.0 to 0.96 ps. The price is a replica crossing about 140 ps later, which the loop's bit
+slack at tt must carry. The figures at ss_1v62_m40 and ff_1v98_85 are those of the CI run.
