@@ -20,7 +20,7 @@ PERIOD_NS = 4.0
 LSB_PS = 5.0
 BITS = 6
 EDGE_PS = 50.0
-WORKERS = int(os.environ.get("TDC_WORKERS", "4"))
+WORKERS = int(os.environ.get("TDC_WORKERS", "6"))
 
 
 # ---------------------------------------------------------------- stimulus

@@ -15,7 +15,7 @@ delay cell, arbiter and amplifier, one bit per 4 ns cycle.
          ▼                                                   ▼
    ┌────────────┐ start_r, start_m ┌────────────────────────────┐ vcm, vcr ┌──────────────┐
    │ tref_delay │─────────────────►│ time_amp                   │─────────►│ comparator x2│
-   │ steering,  │◄── lead, lag ────│ caps A, RA, B, RB, window, │◄─ cmp_m ─│ main and     │
+   │ steering,  │◄── lead, lag ────│ sources X, Y, pairs A, B,  │◄─ cmp_m ─│ main and     │
    │ Tref cell  │◄─────────── cmp_r (R), cmp_m (C) ─────────────────────────┤ replica      │
    └─────┬──────┘                  └─────────────▲──────────────┘          └──────────────┘
          │ lead, lag                             │ strobe
@@ -28,59 +28,64 @@ delay cell, arbiter and amplifier, one bit per 4 ns cycle.
 
 ## 1 Status
 
-Every analog block exists on transistors and the whole circuit runs its conversions at the typical
-and fast corners with the sequencer acting in ngspice (d_cosim with Icarus, or its synthesised netlist of kit cells
-at transistor level). At the slow corner the trim search stops first. The codes are not yet correct. The arming resets leave the capacitors at
-unequal levels, and the amplifier's window stretches when its two edges coincide. Both are
-described under doc/notes/, and every unmet row is listed in signoff/pending.
+Every analog block exists on transistors, and the whole circuit converts with the sequencer acting
+in ngspice (the RTL in d_cosim). The time amplifier integrates each edge on its own capacitor, with
+one common end for both, so the fold sits at the arbiter's decision. At the typical corner the
+32-interval transfer is within 1 LSB. At ss_1v62_m40 the first cycle decides, but the later cycles
+are lost, so every code reads 0 or 63. Nothing is drawn yet. Every unmet row is listed in
+signoff/pending, and the design failures are described under doc/notes/.
 
 ## 2 Results
 
-The table gives each figure with the run that made it. No block is drawn yet, so every transistor
-figure comes from the schematic with estimated wire loads. The figures are those of one whole run of
-`signoff run signoff/tdc.toml` on a clean clone (the CI job), unless the row says otherwise.
+The table gives each row with the run that made its figure. Unless a row says otherwise, the
+figures come from one run of `.ci/run` on a clean clone of commit 87311eb with 8 cores. No block is
+drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |-----|-------|--------|--------|--------|-----|
-| transfer_typical | at most 1 LSB | 38.6 LSB, not met | tt_1v80_25 | schematic | transfer, 32 intervals |
-| transfer_corners | at most 1 LSB | 38.4 (tt), 45.4 (ff) LSB, not met; ss did not run (trim search failed) | all | schematic | agree, 16 intervals |
-| conversion_time | at most 50 ns | 40.5 (tt), 38.5 (ff) ns; ss did not run | all | schematic, not extracted | agree |
-| time_amp_gain | 1.98 to 2.02 | 1.998 at code 0 (tt); 1.310 at code 0 (ff), not met; ss did not run | all | schematic | time_amp |
-| arbiter_offset_sigma | at most 1 ps | 0.476 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
-| bias_startup | at most 100 ns | 53.2 (tt), 73.7 (ss), 45.2 (ff) ns | all | schematic | bias |
-| wakeup_time | at most 200 ns | 325.5 ns at tt, not met (RTL sequencer in d_cosim, `signoff sim` of the wakeup bench); with the kit-cell sequencer the runs at tt and ff were stopped after 54 minutes of CPU; ss stops in the trim search | all | schematic | wakeup |
-| power_down_current | at most 1 uA | not measured, the bench failed | ff_1v98_85 | schematic | power_down |
-| active_power | at most 1.5 mW | not measured, the bench failed | tt_1v80_25 | schematic | power |
+| transfer_typical | at most 1 LSB | 0.875 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
+| absolute_error_typical | at most 1 LSB | 1 LSB | tt_1v80_25 | schematic | transfer |
+| transfer_corners | at most 1 LSB | 0.515 (tt), 28.535 (ss, not met), 0.607 (ff) LSB | all | schematic | agree, 16 intervals |
+| absolute_error | at most 1 LSB | 1 (tt), 30 (ss, not met), 1 (ff) LSB | all | schematic | agree |
+| conversion_time | at most 50 ns | 37.46 (tt), 39.50 (ss), 37.47 (ff) ns | all | schematic, not extracted | agree |
+| time_amp_gain | 1.98 to 2.02 | 1.9985 at code 8 (tt), 1.9905 at code 9 (ss), 2.0036 at code 6 (ff) | all | schematic | time_amp |
+| fold_linearity | at most 0.5 ps | 0.406 (tt), 0.415 (ss), 0.555 (ff, not met) ps | all | schematic | time_amp |
+| out_of_range | 0 wrong codes | 0 at every corner | all | schematic | agree |
+| second_edge | 0 changed codes | 1 (tt, not met), 0 (ss), 0 (ff) | all | schematic | agree |
+| arbiter_offset_sigma | at most 1 ps | 0.425 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
+| bias_startup | at most 100 ns | 59.9 (tt), 77.5 (ss), 50.5 (ff) ns | all | schematic | bias |
+| wakeup_time | at most 200 ns | 161.5 (tt), 173.5 (ss), 161.5 (ff) ns | all | schematic | wakeup |
+| power_down_current | at most 1 uA | 11.22 uA, not met | ff_1v98_85 | schematic | power_down |
+| active_power | at most 1.5 mW | 1.586 mW, not met | tt_1v80_25 | schematic, RTL sequencer | power |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL in Icarus | logic |
-| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.301 ns, 0.081 ns | slow and fast Liberty | routed sequencer | flow |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.238 ns, 0.119 ns | slow and fast Liberty | routed sequencer | flow |
 | logic_route_violations | 0 | 0 | none | routed sequencer | flow |
 | model_agreement, dnl, inl | | not built | | model | |
 
-The power and power-down benches stopped because their deck measures the supply currents without
-saving them, so neither figure exists yet. The wake-up bench now runs the RTL sequencer in d_cosim,
-because the kit-cell netlist made one corner cost more CPU time than the whole CI budget allows. That
-version was run once at tt with `signoff sim`, not yet in a whole sign-off. At ss_1v62_m40 the replica comparator of the time
-amplifier never fired within the bench's transient, so every bench that starts with the trim search
-stopped at that corner.
+At ss_1v62_m40 the wake-up figure counts the first conversion whose code equals the settled one,
+and both read 0 for 162.5 ps, so that figure does not show a correct conversion. The active power
+holds the analog supply (874.8 uA) and the kit buffers of the top level (6.4 uA). The sequencer runs
+as RTL in that bench, so its own share is not in the figure. The stretch row rate_20msps gave a
+44 ns period at tt and ff and no figure at ss, where the conversions 50 ns apart were already wrong.
 
 Other figures of the same run are given below.
 
-| Figure | Value | Corner | Run |
-|--------|-------|--------|-----|
-| Gain trim code chosen by the whole-circuit trim search | 9 (tt), 0 (ff) | | agree, trims |
-| Reference trim code | 7 (tt), 4 (ff) | | agree, trims |
-| Delay cell at trim codes 0 and 15 | 119.3 and 190.5 ps (tt), 124.9 and 176.4 ps (ff) | | agree, trims |
-| Largest reference trim step | 4.9 ps (tt), 3.5 ps (ff) | | agree, trims |
-| C - R at zero input, pairs A and B | 24.8 and 24.8 ps (tt), 59.6 and 59.9 ps (ff) | | time_amp |
-| Fold deviation, inputs of 0 to 10 ps | 10.0 ps (tt), 6.0 ps (ff) | | time_amp |
-| C - R of pair A less pair B at 80 ps | -0.41 ps (tt), -0.46 ps (ff) | | time_amp |
-| Slack from bit latch to the read edge | 0.68 ns (tt) | | transfer, agree |
-| Bias current and reset level | 9.9 uA, 0.893 V (tt) | | bias |
+| Figure | Value | Run |
+|--------|-------|-----|
+| Gain trim code chosen by the search | 8 (tt), 9 (ss), 6 (ff) | agree, trims.txt |
+| Reference trim code chosen by the search | 9 (tt), 3 (ss), 15 (ff) | agree, trims.txt |
+| Effective reference at codes 9 and 10 | 158.54 and 163.13 ps (tt) | transfer, trims.txt |
+| Worst deviation from the gain fitted over 0 to 160 ps | 0.955 (tt), 1.048 (ss), 1.644 (ff) ps | time_amp |
+| Replica crossing after the discharge start | 1744 (tt), 2524 (ss), 1368 (ff) ps | time_amp |
+| Reset level and comparator threshold | 0.5946 and 0.6033 V (tt), 0.5994 and 0.5994 V (ss), 0.5995 and 0.6091 V (ff) | time_amp |
+| C - R of pair A less pair B at 80 ps | -0.02 (tt), -0.07 (ss), -0.05 (ff) ps | time_amp |
+| Least time from a strobe to the next clock edge | 0.007 (tt), 0.222 (ss), 0.336 (ff) ns | agree |
+| Least time from a strobe to the next clock edge | 0.150 ns (tt) | transfer |
 
-The whole-circuit runs cost about 19 minutes of CPU each for 710 ns of simulated time at tt, and the
-whole sign-off took 77 minutes on 8 cores (with the kit-cell wake-up runs stopped after 54
-minutes of CPU), well above the 30 minutes aimed at. The CPU time of
-each run is recorded in cpu.txt of its run folder.
+The bit slack at tt is nearly gone since Tp was lengthened for the fold linearity, so the loop
+needs a faster comparator or discharge before anything else is added to it. The job took 55.8
+minutes on 8 cores and 351 minutes of CPU, over the 45 minutes and 150 CPU minutes aimed at.
+doc/cpu_times.md gives each bench's share.
 
 ## 3 Set-up
 
