@@ -41,3 +41,7 @@ not listed above went to the deck benches (the arbiter's 30 mismatch samples at 
 bias bench at three corners), the logic testbench, the sequencer's flow, the unit tests and
 Python. The deck benches print no CPU time of their own, so their share is not split further.
 Both totals are over their budgets of 45 min and 150 CPU min, which signoff/pending lists.
+
+A second run of `.ci/run` on a clean clone of commit 7749ffb, which differs only in the pending
+list, the documents and six whole-circuit runs at once, gave the same figures and ended SIGNOFF
+OPEN after 49.5 min on 8 cores and 351.8 min of CPU.
