@@ -34,6 +34,11 @@ def kit_cells():
     return path
 
 
+def top_level():
+    """The kit's standard cells and the analog top level, for decks that run the whole macro."""
+    return [kit_cells(), ROOT / "circuits" / "gasket_tof.spice"]
+
+
 def figures(text):
     """Every 'name = number' line of a run's output."""
     found = {}

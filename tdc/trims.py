@@ -29,7 +29,7 @@ def parse_codes(text, codes):
 def reference_run(env, gain_code, codes=tuple(range(16)), tag="all"):
     """Effective reference and first-cycle offset at each listed code, from one run of the core."""
     path = runner.folder(env, f"reference_{tag}")
-    runner.write_models(path, env, [runner.kit_cells(), runner.ROOT / "circuits" / "gasket_tof.spice"])
+    runner.write_models(path, env, runner.top_level())
     (path / "cases.inc").write_text(".control\n"
                                     f"set codes = ( {' '.join(str(code) for code in codes)} )\n"
                                     f"set gain = {gain_code}\n"

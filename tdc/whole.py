@@ -166,7 +166,7 @@ def read_slack(time, signals, vdd):
 def simulate(run, env):
     path = runner.folder(env, run.name)
     include, built, name = SEQUENCERS[run.sequencer]
-    runner.write_models(path, env, [runner.kit_cells(), runner.ROOT / "circuits" / "gasket_tof.spice"])
+    runner.write_models(path, env, runner.top_level())
     runner.link(path, runner.ROOT / built, name)
     (path / "sequencer.inc").write_text(f".include {runner.BENCHES / include}\n")
     (path / "stimulus.inc").write_text(stimulus(run, env["vdd"]))
