@@ -7,6 +7,7 @@ import sys
 from tdc import measure, runner
 
 DECK = runner.BENCHES / "time_amp.sp"
+SEARCH_DECK = runner.BENCHES / "gain_search.sp"
 FIT_PS = (0.0, 40.0, 80.0, 120.0, 160.0)
 SEARCH_PS = (0.0, 160.0, 80.0, 40.0)
 FOLD_PS = tuple(float(y) for y in range(-10, 11))
@@ -114,22 +115,51 @@ def run(env, code, residues_ps, tag):
     return parse(output, len(residues_ps))
 
 
-def gain_at(env, code):
-    """Fitted slope and intercept of C - R over 0 to 160 ps, residues in both pairs."""
-    _, _, rows = run(env, code, SEARCH_PS, "search")
-    return measure.fit_line(SEARCH_PS, [cr for cr, _ in rows])
+def parse_search(text, count):
+    """Fitted (gain, intercept) of every probed code and the final bracket, from a search run."""
+    gains, cycles, bracket = {}, {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "cycle" and len(words) == 5:
+            code, k = int(float(words[1])), int(float(words[2]))
+            cycles.setdefault(code, {})[k] = (float(words[3]), float(words[4]))
+        elif words[0] == "gain" and len(words) == 4:
+            gains[int(float(words[1]))] = (float(words[2]), float(words[3]))
+        elif words[0] == "bracket" and len(words) == 3:
+            bracket = (int(float(words[1])), int(float(words[2])))
+        elif words[0] in ("cycle", "gain", "bracket"):
+            raise ValueError(f"garbled search line: {line!r}")
+    if bracket is None or not gains:
+        raise ValueError("no bracket or no probe in the search output")
+    for code in gains:
+        rows = cycles.get(code, {})
+        if sorted(rows) != list(range(count)):
+            raise ValueError(f"code {code}: expected {count} cycles, read {sorted(rows)}")
+        for k, (_, replica) in rows.items():
+            if not 0.0 < replica < (PERIOD_NS - GO_AFTER_NS) * 1e3:
+                raise ValueError(f"code {code}, cycle {k}: replica crossing {replica:.1f} ps lies outside its cycle")
+    missing = [code for code in bracket if code not in gains]
+    if missing:
+        raise ValueError(f"bracket codes {missing} were not probed")
+    return gains, bracket
 
 
 def search(env):
-    """Gain trim code nearest 2.00, and the loop offset d at that code; a higher code lowers the gain."""
-    offsets = {}
-
-    def gain(code):
-        slope, offsets[code] = gain_at(env, code)
-        return slope
-
-    code, gains = measure.bisect_code(gain, TARGET_GAIN, rising=False)
-    return code, gains, offsets[code]
+    """Gain trim code nearest 2.00, and the loop offset d at that code, from one bisection run."""
+    path = runner.folder(env, "gain_search")
+    runner.write_models(path, env)
+    settings = (".control\n"
+                f"set residues = ( {' '.join(f'{y:g}' for y in SEARCH_PS)} )\n"
+                f"set vdd_v = {env['vdd']}\n"
+                f"set target = {TARGET_GAIN}\n"
+                "set lo = 0\nset hi = 15\n.endc\n")
+    (path / "stimulus.inc").write_text(stimulus(SEARCH_PS, 8, env["vdd"]) + settings)
+    output, _ = runner.run(SEARCH_DECK, path)
+    probes, bracket = parse_search(output, len(SEARCH_PS))
+    code = measure.nearest_code({c: probes[c][0] for c in bracket}, TARGET_GAIN)
+    return code, {c: g for c, (g, _) in probes.items()}, probes[code][1]
 
 
 def main():

@@ -20,7 +20,9 @@ PERIOD_NS = 4.0
 LSB_PS = 5.0
 BITS = 6
 EDGE_PS = 50.0
-WORKERS = int(os.environ.get("TDC_WORKERS", "6"))
+# signoff gives each command bench one core; two runs at once, in the two benches that have two,
+# keep the machine near its core count, where six had it running twenty processes on eight cores
+WORKERS = int(os.environ.get("TDC_WORKERS", "2"))
 
 
 # ---------------------------------------------------------------- stimulus
@@ -212,7 +214,7 @@ def centres(count):
 
 
 def split(events, runs):
-    """The events in nearly equal runs, each kept under ten minutes of CPU."""
+    """The events in nearly equal runs; each run pays the wake-up once."""
     size, extra = divmod(len(events), runs)
     chunks, begin = [], 0
     for index in range(runs):
@@ -245,7 +247,7 @@ def convert(name, events, env, runs, **options):
 
 def bench_transfer(env):
     intervals = centres(32)
-    codes, latencies, slack = convert("transfer", [Event(t) for t in intervals], env, runs=6)
+    codes, latencies, slack = convert("transfer", [Event(t) for t in intervals], env, runs=2)
     print(f"max_error_lsb = {measure.code_error_lsb(intervals, codes):.3f}")
     print(f"ideal_error_lsb = {measure.ideal_code_error_lsb(intervals, codes):.3f}")
     print(f"conversion_ns = {max(latencies):.2f}")
@@ -264,7 +266,7 @@ def bench_agree(env):
     events += [Event(t) for t, _ in OUT_OF_RANGE]
     events += [Event(t, second_start_ns=6.0) for t in SECOND_START]
     events += [Event(t, width_ns=20.0) for t in WIDE_PULSES]
-    codes, latencies, slack = convert("agree", events, env, runs=4)
+    codes, latencies, slack = convert("agree", events, env, runs=2)
     fitted = codes[:16]
     print(f"max_error_lsb = {measure.code_error_lsb(intervals, fitted):.3f}")
     print(f"ideal_error_lsb = {measure.ideal_code_error_lsb(intervals, fitted):.3f}")

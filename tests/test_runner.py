@@ -36,3 +36,31 @@ def test_replica_crossing_outside_its_cycle_fails():
     # a crossing that never came leaves the previous cycle's time behind
     with pytest.raises(ValueError):
         amplifier.parse(LEVELS + "cycle 0 -0.12 -3210.0\n", 1)
+
+
+SEARCH = ("cycle 7 0 -0.1 1760.9\ncycle 7 1 325.0 1680.8\ngain 7 2.03 0.6\n"
+          "cycle 8 0 -0.1 1760.0\ncycle 8 1 321.1 1681.0\ngain 8 2.007 0.6\n"
+          "bracket 7 8\n")
+
+
+def test_search_reads_every_probe_and_the_bracket():
+    gains, bracket = amplifier.parse_search(SEARCH, 2)
+    assert bracket == (7, 8)
+    assert gains[7] == pytest.approx((2.03, 0.6))
+    assert gains[8] == pytest.approx((2.007, 0.6))
+
+
+def test_search_rejects_garbled_and_incomplete_output():
+    with pytest.raises(ValueError):
+        amplifier.parse_search(SEARCH.replace("gain 8 2.007 0.6", "gain 8 2.007"), 2)
+    with pytest.raises(ValueError):
+        amplifier.parse_search(SEARCH.replace("bracket 7 8", "bracket 7 9"), 2)
+    with pytest.raises(ValueError):
+        amplifier.parse_search(SEARCH.replace("bracket 7 8\n", ""), 2)
+    with pytest.raises(ValueError):
+        amplifier.parse_search(SEARCH.replace("cycle 8 1 321.1 1681.0\n", ""), 2)
+
+
+def test_search_replica_crossing_outside_its_cycle_fails():
+    with pytest.raises(ValueError):
+        amplifier.parse_search(SEARCH.replace("1681.0", "-3210.0"), 2)
