@@ -20,9 +20,10 @@ PERIOD_NS = 4.0
 LSB_PS = 5.0
 BITS = 6
 EDGE_PS = 50.0
-# signoff gives each command bench one core; two runs at once, in the two benches that have two,
-# keep the machine near its core count, where six had it running twenty processes on eight cores
-WORKERS = int(os.environ.get("TDC_WORKERS", "2"))
+# signoff gives each command bench one core. Only transfer (three runs) and agree (two) run more
+# than one at once, so the machine stays near its core count, where six runs per bench had it
+# running twenty processes on eight cores.
+WORKERS = int(os.environ.get("TDC_WORKERS", "3"))
 
 
 # ---------------------------------------------------------------- stimulus
@@ -247,7 +248,7 @@ def convert(name, events, env, runs, **options):
 
 def bench_transfer(env):
     intervals = centres(32)
-    codes, latencies, slack = convert("transfer", [Event(t) for t in intervals], env, runs=2)
+    codes, latencies, slack = convert("transfer", [Event(t) for t in intervals], env, runs=3)
     print(f"max_error_lsb = {measure.code_error_lsb(intervals, codes):.3f}")
     print(f"ideal_error_lsb = {measure.ideal_code_error_lsb(intervals, codes):.3f}")
     print(f"conversion_ns = {max(latencies):.2f}")

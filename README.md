@@ -38,12 +38,12 @@ signoff/pending, and the design failures are described under doc/notes/.
 ## 2 Results
 
 The table gives each row with the run that made its figure. Unless a row says otherwise, the
-figures come from one run of `.ci/run` on a clean clone of commit 87311eb with 8 cores. No block is
+figures come from one run of `.ci/run` on a clean clone of commit a07e813 with 8 cores. No block is
 drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |-----|-------|--------|--------|--------|-----|
-| transfer_typical | at most 1 LSB | 0.875 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
+| transfer_typical | at most 1 LSB | 0.881 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
 | absolute_error_typical | at most 1 LSB | 1 LSB | tt_1v80_25 | schematic | transfer |
 | transfer_corners | at most 1 LSB | 0.515 (tt), 28.535 (ss, not met), 0.607 (ff) LSB | all | schematic | agree, 16 intervals |
 | absolute_error | at most 1 LSB | 1 (tt), 30 (ss, not met), 1 (ff) LSB | all | schematic | agree |
@@ -51,7 +51,7 @@ drawn yet, so every transistor figure comes from the schematic with estimated wi
 | time_amp_gain | 1.98 to 2.02 | 1.9985 at code 8 (tt), 1.9905 at code 9 (ss), 2.0036 at code 6 (ff) | all | schematic | time_amp |
 | fold_linearity | at most 0.5 ps | 0.406 (tt), 0.415 (ss), 0.555 (ff, not met) ps | all | schematic | time_amp |
 | out_of_range | 0 wrong codes | 0 at every corner | all | schematic | agree |
-| second_edge | 0 changed codes | 1 (tt, not met), 0 (ss), 0 (ff) | all | schematic | agree |
+| second_edge | 0 changed codes | 0 at every corner | all | schematic | agree |
 | arbiter_offset_sigma | at most 1 ps | 0.425 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
 | bias_startup | at most 100 ns | 59.9 (tt), 77.5 (ss), 50.5 (ff) ns | all | schematic | bias |
 | wakeup_time | at most 200 ns | 161.5 (tt), 173.5 (ss), 161.5 (ff) ns | all | schematic | wakeup |
@@ -67,6 +67,9 @@ and both read 0 for 162.5 ps, so that figure does not show a correct conversion.
 holds the analog supply (874.8 uA) and the kit buffers of the top level (6.4 uA). The sequencer runs
 as RTL in that bench, so its own share is not in the figure. The stretch row rate_20msps gave a
 44 ns period at tt and ff and no figure at ss, where the conversions 50 ns apart were already wrong.
+The 212.5 ps interval of the second-edge cases lies on a code edge at tt: with 20 ns pulses it read
+42, as in the sixteen-interval run, but 43 in the CI run of 87311eb, where the events were split
+over four runs instead of two and so met the clock at other phases.
 
 Other figures of the same run are given below.
 
@@ -79,13 +82,14 @@ Other figures of the same run are given below.
 | Replica crossing after the discharge start | 1744 (tt), 2524 (ss), 1368 (ff) ps | time_amp |
 | Reset level and comparator threshold | 0.5946 and 0.6033 V (tt), 0.5994 and 0.5994 V (ss), 0.5995 and 0.6091 V (ff) | time_amp |
 | C - R of pair A less pair B at 80 ps | -0.02 (tt), -0.07 (ss), -0.05 (ff) ps | time_amp |
-| Least time from a strobe to the next clock edge | 0.007 (tt), 0.222 (ss), 0.336 (ff) ns | agree |
-| Least time from a strobe to the next clock edge | 0.150 ns (tt) | transfer |
+| Least time from a strobe to the next clock edge | 0.007 (tt), 0.191 (ss), 0.318 (ff) ns | agree |
+| Least time from a strobe to the next clock edge | 0.174 ns (tt) | transfer |
 
 The bit slack at tt is nearly gone since Tp was lengthened for the fold linearity, so the loop
-needs a faster comparator or discharge before anything else is added to it. The job took 55.8
-minutes on 8 cores and 351 minutes of CPU, over the 45 minutes and 150 CPU minutes aimed at.
-doc/cpu_times.md gives each bench's share.
+needs a faster comparator or discharge before anything else is added to it. The job took 55.5
+minutes on 8 cores and 321 minutes of CPU, over the 45 minutes and 150 CPU minutes aimed at; its
+16 whole-circuit runs (122 conversions) alone took 234 CPU minutes. doc/cpu_times.md gives each
+bench's share, and doc/notes/ci-time.md the three attempts at the budget.
 
 ## 3 Set-up
 

@@ -32,3 +32,49 @@ in every run. C - R per cycle and the CPU time were as follows.
 None moved C - R by less than 0.2 ps, so none is adopted. The whole-circuit runs keep reltol 1e-4
 and a 20 ps maximum step; the 20 ps step itself differs from a converged run by up to 1.6 ps in
 the time_amp bench, which is listed in signoff/pending with the CI time.
+
+## 4 Settings measured again, with moves counted per cycle
+
+C - R in a conversion carries the move of the cycle before it, doubled and with the sign of the
+fold, so a move of 0.1 ps in the first cycle shows as 3 ps in the sixth. The runs below compare each
+cycle's move with the part not carried from the cycle before, the smaller of |d(k) - 2 d(k-1)| and
+|d(k) + 2 d(k-1)|, and the first cycle of each conversion directly. C - R is the time from the
+replica comparator's output crossing vdd/2 to the main comparator's, from the saved waveforms.
+
+The run is the short whole-circuit run of section 3 (137.5 and 277.5 ps, trim codes 8 and 8, tt,
+20 ps maximum step, reltol 1e-4, 275 ns), outside CI, one ngspice thread each, up to six at once.
+The first set ran without the .spiceinit that signoff writes for its runs (ngbehavior=hsa and
+others), the second with it. Where the run recorded its codes (marked), they were 28 and 57. The
+CPU times are of runs that shared the machine with up to five others, so compare them within a
+batch: the present setting took 208 s alone and 231 s beside five others.
+
+| Setting (against the present one) | .spiceinit | Largest first-cycle move | Largest move of a later cycle | CPU time |
+|-----------------------------------|------------|--------------------------|-------------------------------|----------|
+| present | no | | | 208 s alone, 231 s in a batch |
+| START and STOP both 0.5 ps later (no setting; how far the present one repeats) | no | 0.18 ps | 0.24 ps | 206 s |
+| START and STOP both 0.5 ps earlier (codes) | no | 0.54 ps | 0.21 ps | 211 s |
+| KLU | no | 0.22 ps | 0.17 ps | 173 s |
+| maximum step 40 ps | no | 0.12 ps | 0.41 ps | 177 s |
+| maximum step 5 ps | no | 1.01 ps | 0.74 ps, and 20.9 ps in the last cycle | 381 s |
+| reltol 2e-4 | no | 2.24 ps | 1.05 ps | 165 s |
+| method=gear (codes) | no | 0.53 ps | 0.52 ps | 262 s |
+| method=gear and KLU (codes) | no | 0.34 ps | 0.53 ps | 223 s |
+| KLU, maximum step 30 ps (codes) | no | 0.20 ps | 0.36 ps | 182 s |
+| present (codes) | yes | | | 322 s (four runs at once) |
+| START and STOP both 0.5 ps later (codes) | yes | 0.49 ps | 0.21 ps | 298 s |
+| KLU (codes) | yes | 0.01 ps | 0.47 ps | 232 s |
+
+trtol (1, 10 and 100) and itl4 = 30 left the whole-circuit run's counts unchanged: 77704
+iterations, 21982 accepted and 4051 rejected points in each (and for trtol 10, C - R equal to
+0.01 ps in every cycle). trtol does act in the
+reference bench and the time_amp bench, which hold no XSPICE models, and in a whole-circuit run
+with the kit-cell sequencer in place of d_cosim (11441 accepted points at trtol 100 against 12594
+at 7, over 215 ns). In the d_cosim runs the time step inside a conversion stays near 5 ps and about
+one point in six is rejected, which points to the event-driven models rather than the truncation
+error; the mechanism was not traced further.
+
+No setting moved C - R by less than 0.2 ps, so none is adopted. Moving both edges
+together by 0.5 ps, which leaves the interval alone, already moves a first cycle by up to 0.5 ps
+under the present settings, whether through the clock's coupling or the time steps; the 0.2 ps bar
+lies below that. The gaps between conversions were not
+varied: a gap moves START against the clock phase, which the 0.5 ps shift already shows to move C - R.

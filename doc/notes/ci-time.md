@@ -1,0 +1,40 @@
+# CI over its time and CPU budget
+
+## 1 Failure
+
+CI must finish within 45 min on 8 cores and under 150 min of CPU in all, since a later machine may
+have only 2 cores. The whole-circuit benches put it far over both. Each attempt below is one run
+of `.ci/run` on a clean clone with 8 cores and an empty HOME.
+
+| Attempt | Commit | Change | Wall time | CPU time |
+|---------|--------|--------|-----------|----------|
+| before | 87311eb | six whole-circuit runs at once in each bench | 55.8 min | 351 min |
+| 1 | 7749ffb | the same benches, pending list and documents only | 49.5 min | 351.8 min |
+| 2 | none | simulator settings, measured on one short run (doc/notes/simulator-settings.md) | | |
+| 3 | a07e813 | two runs at once, two runs each for transfer and agree, gain search as one run | 55.5 min | 321 min |
+
+## 2 Cause
+
+The rows need 122 whole-circuit conversions: 32 in transfer, 23 in agree at each of three corners
+(16 code centres, three out-of-range and four second-edge cases), and 21 in throughput, wakeup,
+power and power_down. Each conversion is about 24 ns of switching in which ngspice takes a point
+every 5 ps or so, on a circuit of 4909 equations: 67 s of CPU alone on the machine, about 100 s in
+the CI run of attempt 3. Those runs took 234 of its 321 CPU min. The trim searches, which every
+whole-circuit bench repeats at its corner because benches share no results, took 51 min.
+
+Attempt 2 found no simulator setting that keeps C - R within 0.2 ps of the present one: KLU saved
+17 to 28 % of the CPU but moved a cycle by up to 0.47 ps; a 40 ps maximum step saved 15 % and moved
+one by 0.41 ps. trtol and itl4 had no effect at all on the whole-circuit runs, where the event-driven
+sequencer sets the time step.
+
+Attempt 3 found that signoff hands each command bench one core while each bench had run up to six
+ngspice at once, so twenty processes shared eight cores and agree's runs took 2.2 times their CPU
+time in wall time. With at most two at once the CPU fell by 9 %, but transfer started 11 min into
+the job behind agree and the other benches, and its two 16-conversion runs made it the last bench
+to finish, so the wall time did not fall.
+
+## 3 Fix
+
+Not found yet. The commit after attempt 3 splits transfer into three runs, so that it ends sooner
+once started. What is left is in the circuit's cost per conversion and in the number of
+conversions the rows ask for; ci_time stays in signoff/pending with the figures of attempt 3.
