@@ -38,12 +38,12 @@ signoff/pending, and the design failures are described under doc/notes/.
 ## 2 Results
 
 The table gives each row with the run that made its figure. Unless a row says otherwise, the
-figures come from one run of `.ci/run` on a clean clone of commit a07e813 with 8 cores. No block is
+figures come from one run of `.ci/run` on a clean clone of commit 7b5e0ab with 8 cores. No block is
 drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |-----|-------|--------|--------|--------|-----|
-| transfer_typical | at most 1 LSB | 0.881 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
+| transfer_typical | at most 1 LSB | 0.818 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
 | absolute_error_typical | at most 1 LSB | 1 LSB | tt_1v80_25 | schematic | transfer |
 | transfer_corners | at most 1 LSB | 0.515 (tt), 28.535 (ss, not met), 0.607 (ff) LSB | all | schematic | agree, 16 intervals |
 | absolute_error | at most 1 LSB | 1 (tt), 30 (ss, not met), 1 (ff) LSB | all | schematic | agree |
@@ -69,7 +69,8 @@ as RTL in that bench, so its own share is not in the figure. The stretch row rat
 44 ns period at tt and ff and no figure at ss, where the conversions 50 ns apart were already wrong.
 The 212.5 ps interval of the second-edge cases lies on a code edge at tt: with 20 ns pulses it read
 42, as in the sixteen-interval run, but 43 in the CI run of 87311eb, where the events were split
-over four runs instead of two and so met the clock at other phases.
+over four runs instead of two and so met the clock at other phases. The same agree runs gave the
+same codes in the CI runs of a07e813 and 7b5e0ab.
 
 Other figures of the same run are given below.
 
@@ -86,9 +87,9 @@ Other figures of the same run are given below.
 | Least time from a strobe to the next clock edge | 0.174 ns (tt) | transfer |
 
 The bit slack at tt is nearly gone since Tp was lengthened for the fold linearity, so the loop
-needs a faster comparator or discharge before anything else is added to it. The job took 55.5
-minutes on 8 cores and 321 minutes of CPU, over the 45 minutes and 150 CPU minutes aimed at; its
-16 whole-circuit runs (122 conversions) alone took 234 CPU minutes. doc/cpu_times.md gives each
+needs a faster comparator or discharge before anything else is added to it. The job took 47
+minutes on 8 cores and 326 minutes of CPU, over the 45 minutes and 150 CPU minutes aimed at; its
+17 whole-circuit runs (122 conversions) alone took 235 CPU minutes. doc/cpu_times.md gives each
 bench's share, and doc/notes/ci-time.md the three attempts at the budget.
 
 ## 3 Set-up

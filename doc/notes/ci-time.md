@@ -12,6 +12,7 @@ of `.ci/run` on a clean clone with 8 cores and an empty HOME.
 | 1 | 7749ffb | the same benches, pending list and documents only | 49.5 min | 351.8 min |
 | 2 | none | simulator settings, measured on one short run (doc/notes/simulator-settings.md) | | |
 | 3 | a07e813 | two runs at once, two runs each for transfer and agree, gain search as one run | 55.5 min | 321 min |
+| after 3 | 7b5e0ab | transfer in three runs, three at once | 47 min | 326 min |
 
 ## 2 Cause
 
@@ -36,5 +37,8 @@ to finish, so the wall time did not fall.
 ## 3 Fix
 
 Not found yet. The commit after attempt 3 splits transfer into three runs, so that it ends sooner
-once started. What is left is in the circuit's cost per conversion and in the number of
-conversions the rows ask for; ci_time stays in signoff/pending with the figures of attempt 3.
+once started: the job took 47 min and 326 CPU min. What is left is in the circuit's cost per
+conversion and in the number of conversions the rows ask for; ci_time stays in signoff/pending with
+the figures of the CI run of 7b5e0ab. Two leads are open: the event-driven sequencer, which keeps the
+time step near 5 ps inside a conversion whatever trtol says, and the trim searches, which every
+whole-circuit bench repeats (58 CPU min in that run).
