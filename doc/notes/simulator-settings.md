@@ -71,7 +71,10 @@ reference bench and the time_amp bench, which hold no XSPICE models, and in a wh
 with the kit-cell sequencer in place of d_cosim (11441 accepted points at trtol 100 against 12594
 at 7, over 215 ns). In the d_cosim runs the time step inside a conversion stays near 5 ps and about
 one point in six is rejected, which points to the event-driven models rather than the truncation
-error; the mechanism was not traced further.
+error. Over the first 215 ns of the same run with signoff's .spiceinit (15607 accepted and 2282
+rejected points), neither a 300 ps rise and fall time of the output bridges (15630 and 2223) nor a
+100 ps delay of the input bridges (15631 and 2275) changed that, so the bridges' own breakpoints
+are not the cause; the mechanism was not traced further.
 
 No setting moved C - R by less than 0.2 ps, so none is adopted. Moving both edges
 together by 0.5 ps, which leaves the interval alone, already moves a first cycle by up to 0.5 ps
