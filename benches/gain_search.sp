@@ -45,9 +45,9 @@ while $busy > 0
     meas tran tgo when v(start_r)=$&level rise=1 td=$&tb
     meas tran tr when v(cmpr)=$&level rise=1 td=$&tb
     meas tran tc when v(cmpm)=$&level rise=1 td=$&tb
-    let ys[k] = (tc - tr)*1e12
     let cr_ps = (tc - tr)*1e12
     let rep_ps = (tr - tgo)*1e12
+    let ys[k] = cr_ps
     echo "cycle $code $&k $&cr_ps $&rep_ps"
     let k = k + 1
   end

@@ -80,6 +80,14 @@ def stimulus(residues_ps, code, vdd, max_step_ps=MAX_STEP_PS):
     return "\n".join(lines) + "\n"
 
 
+def check_replica(rows, label="cycle"):
+    """Every replica crossing within its cycle; a crossing that never came leaves the previous
+    cycle's time behind, so the delay lies off the window."""
+    for k, (_, replica) in enumerate(rows):
+        if not 0.0 < replica < (PERIOD_NS - GO_AFTER_NS) * 1e3:
+            raise ValueError(f"{label} {k}: replica crossing {replica:.1f} ps lies outside its cycle")
+
+
 def parse(text, count):
     """Pedestal, levels and one (C - R, replica crossing) per cycle from a run's output."""
     levels, pedestal, cycles = None, None, {}
@@ -100,10 +108,7 @@ def parse(text, count):
     if sorted(cycles) != list(range(count)):
         raise ValueError(f"expected {count} cycles, read {sorted(cycles)}")
     rows = [cycles[k] for k in range(count)]
-    for k, (_, replica) in enumerate(rows):
-        # a crossing that never came leaves the previous cycle's time, so the delay is off the window
-        if not 0.0 < replica < (PERIOD_NS - GO_AFTER_NS) * 1e3:
-            raise ValueError(f"cycle {k}: replica crossing {replica:.1f} ps lies outside its cycle")
+    check_replica(rows)
     return levels, pedestal, rows
 
 
@@ -137,9 +142,7 @@ def parse_search(text, count):
         rows = cycles.get(code, {})
         if sorted(rows) != list(range(count)):
             raise ValueError(f"code {code}: expected {count} cycles, read {sorted(rows)}")
-        for k, (_, replica) in rows.items():
-            if not 0.0 < replica < (PERIOD_NS - GO_AFTER_NS) * 1e3:
-                raise ValueError(f"code {code}, cycle {k}: replica crossing {replica:.1f} ps lies outside its cycle")
+        check_replica([rows[k] for k in range(count)], f"code {code}, cycle")
     missing = [code for code in bracket if code not in gains]
     if missing:
         raise ValueError(f"bracket codes {missing} were not probed")
