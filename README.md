@@ -90,7 +90,8 @@ The bit slack at tt is nearly gone since Tp was lengthened for the fold linearit
 needs a faster comparator or discharge before anything else is added to it. The job took 47
 minutes on 8 cores and 326 minutes of CPU, over the 45 minutes and 150 CPU minutes aimed at; its
 17 whole-circuit runs (122 conversions) alone took 235 CPU minutes. doc/cpu_times.md gives each
-bench's share, and doc/notes/ci-time.md the three attempts at the budget.
+bench's share, and doc/notes/ci-time.md the three attempts at the budget. A confirming run on a
+clean clone of 03be8d3 gave the same figures in 45.7 minutes and 303.8 CPU minutes.
 
 ## 3 Set-up
 

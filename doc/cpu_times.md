@@ -52,3 +52,7 @@ The CI run of 87311eb, with six whole-circuit runs at once in each bench, four r
 six for transfer, and a separate ngspice run per probed gain code, took 55.8 min and 351 CPU min.
 The CI run of a07e813, with two runs each for transfer and agree, took 55.5 min and 321 CPU min:
 transfer, which signoff started 11 min into the job, was the last bench to finish.
+
+A confirming run of `.ci/run` on a clean clone of commit 03be8d3, which differs in a parser
+helper, one line of the gain search deck, the pending list and documents, gave the same figures
+and ended SIGNOFF OPEN after 45.7 min on 8 cores and 303.8 min of CPU (301.7 user, 2.2 system).

@@ -13,6 +13,7 @@ of `.ci/run` on a clean clone with 8 cores and an empty HOME.
 | 2 | none | simulator settings, measured on one short run (doc/notes/simulator-settings.md) | | |
 | 3 | a07e813 | two runs at once, two runs each for transfer and agree, gain search as one run | 55.5 min | 321 min |
 | after 3 | 7b5e0ab | transfer in three runs, three at once | 47 min | 326 min |
+| after 3 | 03be8d3 | the same benches, confirming run | 45.7 min | 303.8 min |
 
 ## 2 Cause
 
