@@ -97,11 +97,33 @@ def settle_time(time, value, start, band=0.02, final_from=None):
     return float(time[last + 1] - start)
 
 
-def first_correct(events, expected, release):
-    """Time from release to the first (time, code) event with the expected code."""
-    found = [time for time, code in events if time >= release and code == expected]
+def expected_code(interval_ps, lsb_ps=5.0, bits=6):
+    """floor(T / LSB), held to the code range."""
+    if not math.isfinite(interval_ps):
+        raise ValueError("the interval is not a number")
+    return int(min(max(math.floor(interval_ps / lsb_ps), 0), 2 ** bits - 1))
+
+
+def is_valid(interval_ps, code, lsb_ps=5.0, bits=6):
+    """A code within 1 LSB of floor(T / LSB)."""
+    if code != int(code) or not 0 <= code < 2 ** bits:
+        raise ValueError(f"code {code} is not a {bits}-bit code")
+    return abs(int(code) - expected_code(interval_ps, lsb_ps, bits)) <= 1
+
+
+def valid_latencies(intervals_ps, codes, latencies):
+    """Latencies of the conversions whose code is valid; the others never gave a valid code."""
+    if not len(intervals_ps) == len(codes) == len(latencies):
+        raise ValueError("intervals, codes and latencies differ in length")
+    return [latency for interval, code, latency in zip(intervals_ps, codes, latencies)
+            if is_valid(interval, code)]
+
+
+def first_correct(events, interval_ps, release):
+    """Time from release to the first (time, code) event whose code is valid for the interval."""
+    found = [time for time, code in events if time >= release and is_valid(interval_ps, code)]
     if not found:
-        raise ValueError("no correct code after release")
+        raise ValueError("no valid code after release")
     return float(min(found) - release)
 
 

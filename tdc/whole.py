@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # whole.py   whole-circuit conversions on transistors
 # ------------------------------------------------------------------
-"""Command benches: python3 -m tdc.whole transfer|agree|throughput|power|power_down|wakeup."""
+"""Command benches: python3 -m tdc.whole transfer|agree|cold|throughput|power|power_down|wakeup."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -244,6 +244,15 @@ def convert(name, events, env, runs, **options):
     return codes, latencies, min(slacks)
 
 
+def print_conversion_time(intervals, codes, latencies):
+    """The slowest conversion that gave a valid code; none valid leaves the figure unprinted."""
+    valid = measure.valid_latencies(intervals, codes, latencies)
+    if len(valid) < len(latencies):
+        print(f"# {len(latencies) - len(valid)} of {len(latencies)} conversions gave no valid code", file=sys.stderr)
+    if valid:
+        print(f"conversion_ns = {max(valid):.2f}")
+
+
 # ---------------------------------------------------------------- benches
 
 def bench_transfer(env):
@@ -251,7 +260,7 @@ def bench_transfer(env):
     codes, latencies, slack = convert("transfer", [Event(t) for t in intervals], env, runs=3)
     print(f"max_error_lsb = {measure.code_error_lsb(intervals, codes):.3f}")
     print(f"ideal_error_lsb = {measure.ideal_code_error_lsb(intervals, codes):.3f}")
-    print(f"conversion_ns = {max(latencies):.2f}")
+    print_conversion_time(intervals, codes, latencies)
     print(f"bit_slack_ns = {slack:.3f}")
 
 
@@ -278,7 +287,7 @@ def bench_agree(env):
     reference = dict(zip(intervals, fitted))
     later = list(zip(events[16 + len(OUT_OF_RANGE):], codes[16 + len(OUT_OF_RANGE):]))
     print(f"second_edge_errors = {sum(int(code != reference[event.interval_ps]) for event, code in later)}")
-    print(f"conversion_ns = {max(latencies[:16]):.2f}")
+    print_conversion_time(intervals, fitted, latencies[:16])
     print(f"bit_slack_ns = {slack:.3f}")
 
 
@@ -307,17 +316,20 @@ def bench_power_down(env):
     print(f"idd_ua = {abs(run.results['supply_a']) * 1e6:.4f}")
 
 
+WAKE_INTERVAL_PS = 162.5
+
+
 def bench_wakeup(env):
-    """Conversions from READY on; the first whose code equals the settled one ends the wake-up."""
+    """Conversions from READY on; the first whose code is valid ends the wake-up."""
     gain_code, tref_code, _ = trims.search(env)
-    events = [Event(162.5) for _ in range(3)]
+    events = [Event(WAKE_INTERVAL_PS) for _ in range(3)]
     run = Run("wakeup", events, gain_code, tref_code, first_ns=130.0, spacing_ns=45.0, tail_ns=0.0,
               measure_from_ns=130.0)
     simulate(run, env)
     done = run.results["events"]
     if len(done) < 2:
         raise RuntimeError("fewer than two conversions after wake-up")
-    wake = measure.first_correct(done, done[-1][1], run.pd_release_ns * 1e-9)
+    wake = measure.first_correct(done, WAKE_INTERVAL_PS, run.pd_release_ns * 1e-9)
     print(f"wakeup_ns = {wake * 1e9:.2f}")
     print(f"settled_code = {done[-1][1]}")
 
@@ -338,6 +350,19 @@ def bench_throughput(env):
     print(f"period_ns = {gaps[1] if errors[2] <= 1.0 else gaps[0]:.1f}")
 
 
+COLD_PS = (22.5, 102.5, 182.5, 262.5)
+
+
+def bench_cold(env):
+    """Four code centres at the supply and temperature that the row sets."""
+    intervals = list(COLD_PS)
+    codes, latencies, _ = convert("cold", [Event(t) for t in intervals], env, runs=1)
+    for interval, code in zip(intervals, codes):
+        print(f"# {interval:6.1f} ps: code {code}, floor(T / 5 ps) {measure.expected_code(interval)}", file=sys.stderr)
+    print(f"ideal_error_lsb = {measure.ideal_code_error_lsb(intervals, codes):.3f}")
+    print_conversion_time(intervals, codes, latencies)
+
+
 def bench_smoke(env):
     gain_code = int(os.environ.get("TDC_TRIM_GAIN", "8"))
     tref_code = int(os.environ.get("TDC_TRIM_TREF", "8"))
@@ -352,7 +377,7 @@ def bench_smoke(env):
     print(f"first_code = {codes[0]}")
 
 
-BENCHES = {"smoke": bench_smoke, "transfer": bench_transfer, "agree": bench_agree, "power": bench_power,
+BENCHES = {"smoke": bench_smoke, "cold": bench_cold, "transfer": bench_transfer, "agree": bench_agree, "power": bench_power,
            "power_down": bench_power_down, "wakeup": bench_wakeup, "throughput": bench_throughput}
 
 

@@ -112,13 +112,36 @@ def test_settle_time_rejects_bad_records():
 # ---------------------------------------------------------------- wake-up and trims
 
 def test_first_correct_code():
-    events = [(150e-9, 17), (190e-9, 23), (240e-9, 23)]
-    assert measure.first_correct(events, 23, 20e-9) == pytest.approx(170e-9)
-    assert measure.first_correct(list(reversed(events)), 23, 20e-9) == pytest.approx(170e-9)
+    # 117.5 ps asks for code 23; 22 and 24 are within 1 LSB, 25 and 17 are not
+    events = [(150e-9, 17), (170e-9, 25), (190e-9, 24), (240e-9, 23)]
+    assert measure.first_correct(events, 117.5, 20e-9) == pytest.approx(170e-9)
+    assert measure.first_correct(list(reversed(events)), 117.5, 20e-9) == pytest.approx(170e-9)
     with pytest.raises(ValueError):
-        measure.first_correct(events, 40, 20e-9)
+        measure.first_correct(events, 200.0, 20e-9)
     with pytest.raises(ValueError):
-        measure.first_correct([(10e-9, 23)], 23, 20e-9)
+        measure.first_correct([(10e-9, 23)], 117.5, 20e-9)
+
+
+def test_valid_codes_against_floor():
+    assert measure.expected_code(22.8) == 4
+    assert measure.expected_code(-150.0) == 0
+    assert measure.expected_code(470.0) == 63
+    assert measure.is_valid(263.1, 51) and measure.is_valid(263.1, 53)
+    assert not measure.is_valid(263.1, 63) and not measure.is_valid(22.8, 0)
+    with pytest.raises(ValueError):
+        measure.is_valid(100.0, 64)
+    with pytest.raises(ValueError):
+        measure.expected_code(float("nan"))
+
+
+def test_latency_counts_only_valid_conversions():
+    intervals = [22.5, 102.5, 182.5]
+    assert measure.valid_latencies(intervals, [4, 20, 36], [37.3, 37.9, 38.1]) == [37.3, 37.9, 38.1]
+    assert measure.valid_latencies(intervals, [0, 20, 63], [37.3, 37.9, 38.1]) == [37.9]
+    assert measure.valid_latencies(intervals[::-1], [63, 20, 0], [38.1, 37.9, 37.3]) == [37.9]
+    assert measure.valid_latencies(intervals, [0, 0, 63], [37.3, 37.9, 38.1]) == []
+    with pytest.raises(ValueError):
+        measure.valid_latencies(intervals, [4, 20], [37.3, 37.9, 38.1])
 
 
 def test_nearest_code_in_both_orders():
