@@ -12,7 +12,7 @@ module tb_reset;
     logic        pd_in = 1'b0;
     logic        hit = 1'b0;
     logic        \bit  = 1'b0;
-    logic [12:0] outputs;
+    logic [11:0] outputs;
     integer      unknown;
 
     sequencer dut (
@@ -21,10 +21,9 @@ module tb_reset;
         .pd_in (pd_in),
         .hit   (hit),
         .\bit  (\bit ),
-        .pd    (outputs[12]),
-        .arm   (outputs[11]),
-        .dis_a (outputs[10]),
-        .dis_b (outputs[9]),
+        .pd    (outputs[11]),
+        .arm   (outputs[10]),
+        .run   (outputs[9]),
         .ped   (outputs[8]),
         .code  (outputs[7:2]),
         .done  (outputs[1]),

@@ -19,14 +19,13 @@ RHIT  hit_s hit 50
 RBIT  bit_s bit 50
 
 * sequencer
-XSEQ  clk rst_n pd_in hit bit pd arm dis_a dis_b ped
+XSEQ  clk rst_n pd_in hit bit pd arm run ped
 +     code0 code1 code2 code3 code4 code5 done ready vdd 0 sequencer_cells
 
 * loads, about the core's gates
 CPD   pd    0 50f
 CARM  arm   0 20f
-CDA   dis_a 0 20f
-CDB   dis_b 0 20f
+CRUN  run   0 20f
 CPE   ped   0 20f
 CRD   ready 0 20f
 

@@ -20,6 +20,13 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# hit clock and ports
+# hit gets no clock tree and no port buffers are placed, because run must
+# fall within 1.0 ns of the strobe at the slow corner. The run_stop flop and
+# the run gate leave no room for either.
+export CTS_ARGS          = -sink_clustering_enable -repair_clock_nets -clk_nets clk
+export DONT_BUFFER_PORTS = 1
+
 # repair
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05

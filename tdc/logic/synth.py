@@ -14,9 +14,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 
 SUBCKT = "sequencer_cells"
-PORTS = ("clk rst_n pd_in hit bit pd arm dis_a dis_b ped "
+PORTS = ("clk rst_n pd_in hit bit pd arm run ped "
          "code0 code1 code2 code3 code4 code5 done ready vdd vss").split()
-OUTPUTS = ("pd arm dis_a dis_b ped "
+OUTPUTS = ("pd arm run ped "
            "code0 code1 code2 code3 code4 code5 done ready").split()
 
 # Every output leaves through its own kit buffer, as the analog core expects.

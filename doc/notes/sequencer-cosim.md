@@ -14,22 +14,22 @@ The instance lines below are the pattern for every deck that runs the sequencer 
 
     aseq_in  [clk rst_n pd_in hit bit] [clk_d rst_n_d pd_in_d hit_d bit_d] seq_in
     aseq     [clk_d rst_n_d pd_in_d hit_d bit_d]
-    +        [pd_d arm_d dis_a_d dis_b_d ped_d
+    +        [pd_d arm_d run_d ped_d
     +         code5_d code4_d code3_d code2_d code1_d code0_d done_d ready_d] seq_rtl
-    aseq_out [pd_d arm_d dis_a_d dis_b_d ped_d
+    aseq_out [pd_d arm_d run_d ped_d
     +         code5_d code4_d code3_d code2_d code1_d code0_d done_d ready_d]
-    +        [pd_a arm_a dis_a_a dis_b_a ped_a
+    +        [pd_a arm_a run_a ped_a
     +         code5_a code4_a code3_a code2_a code1_a code0_a done_a ready_a] seq_out
 
     XBPD  pd_a    vss vss vdd vdd pd    sky130_fd_sc_hd__buf_2
     XBARM arm_a   vss vss vdd vdd arm   sky130_fd_sc_hd__buf_2
-    ...   (one buf_2 for each of the 13 outputs, pins A VGND VNB VPB VPWR X)
+    ...   (one buf_2 for each of the 12 outputs, pins A VGND VNB VPB VPWR X)
 
 The rules that these lines follow are listed below.
 
 | Item | Rule |
 |---|---|
-| Port order | Inputs, then outputs, each in the order of the module header (clk rst_n pd_in hit bit, then pd arm dis_a dis_b ped code done ready) |
+| Port order | Inputs, then outputs, each in the order of the module header (clk rst_n pd_in hit bit, then pd arm run ped code done ready) |
 | Bus order | code is passed MSB first (code5 ... code0) |
 | adc_bridge | in_low equal to in_high, so an input never passes through X |
 | Bridge delays | Set explicitly, since XSPICE defaults them to 1 ns |
@@ -38,18 +38,20 @@ The rules that these lines follow are listed below.
 
 ## 2 Smoke test
 
-The deck benches/logic/cosim_smoke.sp runs one wake-up and one conversion with hit and bit driven from sources (g1 = 1, g2 to g6 = 0). The deck is not a bench of signoff/tdc.toml, so it was run once at tt_1v80_25 with `signoff sim` through a temporary configuration that includes signoff/tdc.toml and lists the deck as a bench. Its figures are shown below. The clock rises at 2 ns and every 4 ns after, and the output delay is about 0.66 ns.
+The deck benches/logic/cosim_smoke.sp runs one wake-up and one conversion with hit and bit driven from sources. Six strobes 0.4 ns wide come 2 ns apart from 151 ns, the sixth held high until 171 ns as the core holds it when run is low, and bit gives g1 = 1 and g2 to g6 = 0. The deck is not a bench of signoff/tdc.toml. It was last run with ngspice 45 in batch mode on a copy that adds the tt model library, the kit's cell library and vdd = 1.8 V. Its figures are shown below. The clock rises at 2 ns and every 4 ns after, and the output delay is about 0.65 ns.
 
 | Figure | Value | Expected |
 |---|---|---|
-| pd_fall_ns | 14.72 | 14 ns edge plus output delay |
-| ped_rise_ns | 94.66 | 20 periods after pd falls |
-| arm_rise_ns | 126.66 | 28 periods after pd falls, the arming period |
+| pd_fall_ns | 14.70 | 14 ns edge plus output delay |
+| ped_rise_ns | 94.65 | 20 periods after pd falls |
+| arm_rise_ns | 126.65 | 28 periods after pd falls, the arming period |
 | ready_rise_ns | 130.62 | one period after arm |
 | ped_fall_ns | 130.66 | with ready |
-| clock_to_dis_ps | 661.7 | dis_b on the 170 ns edge, two edges after hit is first sampled |
-| ped_again_ns | 190.66 | five periods after dis_b, as dis_a and dis_b fall |
-| done_rise_ns | 194.62 | one period after ped rises again |
+| run_rise_ns | 130.65 | with ready |
+| hit_to_run_ps | 625 | run low after the fifth strobe at 159 ns, d_cosim delay, bridges and buffer |
+| ready_fall_ns | 162.64 | third edge after the first strobe |
+| ped_again_ns | 170.65 | third edge after the sixth strobe |
+| done_rise_ns | 170.62 | with ped |
 | code | 42 | 101010 |
 
 The kit-cell netlist was run the same way in benches/logic/cells_smoke.sp, which covers the wake-up only. It gave pd_fall_ns = 14.59, ped_rise_ns = 94.42, arm_rise_ns = 126.39, ready_rise_ns = 130.38 and ped_fall_ns = 130.44.
