@@ -54,7 +54,7 @@ The deck benches/logic/cosim_smoke.sp runs one wake-up and one conversion with h
 | done_rise_ns | 170.62 | with ped |
 | code | 42 | 101010 |
 
-The kit-cell netlist was run the same way in benches/logic/cells_smoke.sp, which covers the wake-up only. It gave pd_fall_ns = 14.59, ped_rise_ns = 94.42, arm_rise_ns = 126.39, ready_rise_ns = 130.38 and ped_fall_ns = 130.44.
+The kit-cell netlist was run the same way in benches/logic/cells_smoke.sp, which covers the wake-up only. It gave pd_fall_ns = 14.53, ped_rise_ns = 94.38, arm_rise_ns = 126.36, ready_rise_ns = 130.36 and ped_fall_ns = 130.40.
 
 ## 3 Two clock edges per period
 
