@@ -52,15 +52,14 @@ RT3   t3_s tt3 1k
 VPD   s_pd    0 0
 VPED  s_ped   0 pwl(0 {vdd} {tpde} {vdd} {tpde+tedge} 0)
 VARM  s_arm   0 pwl(0 0 {tarm} 0 {tarm+tedge} {vdd})
-VDA   s_dis_a 0 0
-VDB   s_dis_b 0 0
+VRUN  s_run   0 0
 VSTA  sta_s   0 pwl(0 0 {tst} 0 {tst+tedge} {vdd} {tst+1n} {vdd} {tst+1n+tedge} 0)
 VSTO  sto_s   0 pwl(0 0 {tst+tint} 0 {tst+tint+tedge} {vdd} {tst+tint+1n} {vdd} {tst+tint+1n+tedge} 0)
 RSTA  sta_s   start 50
 RSTO  sto_s   stop  50
 
 *------------------------------------------------------------- macro
-XTOP  vdda 0 vddd 0 s_pd s_arm s_dis_a s_dis_b s_ped s_hit s_bit
+XTOP  vdda 0 vddd 0 s_pd s_arm s_run s_ped s_hit s_bit
 +     start stop tg0 tg1 tg2 tg3 tt0 tt1 tt2 tt3 gasket_tof
 
 * the sequencer's input pins

@@ -43,9 +43,8 @@ VST   start_s 0 pwl(0 0 {tstart} 0 {tstart+30p} {vdd})
 VSP   stop_s  0 pwl(0 0 {tstart} 0 {tstart+30p} {vdd})
 VARM  arm_s   0 {vdd}
 VPED  ped_s   0 0
-VHIT  hit_s   0 0
-VDA   dis_a_s 0 0
-VDB   dis_b_s 0 0
+VRUN  run_s   0 0
+VSTB  stb_s   0 0
 Xd1   pd_s    pd    vdd 0 tb_drive
 Xd2   r_s     r     vdd 0 tb_drive
 Xd3   c_s     c     vdd 0 tb_drive
@@ -53,13 +52,12 @@ Xd4   start_s start vdd 0 tb_drive
 Xd5   stop_s  stop  vdd 0 tb_drive
 Xd6   arm_s   arm   vdd 0 tb_drive
 Xd10  ped_s   ped   vdd 0 tb_drive
-Xd7   hit_s   hit   vdd 0 tb_drive
-Xd8   dis_a_s dis_a vdd 0 tb_drive
-Xd9   dis_b_s dis_b vdd 0 tb_drive
+Xd7   run_s   run    vdd 0 tb_drive
+Xd8   stb_s   strobe vdd 0 tb_drive
 
 *------------------------------------------------------------- device under test
-Xdut  vdd 0 pd ib_dly tt0 tt1 tt2 tt3 r c start stop arm ped hit dis_a dis_b
-+     lead lag lead_a lag_a start_r start_m clr tref_delay
+Xdut  vdd 0 pd ib_dly tt0 tt1 tt2 tt3 r c start stop arm ped run strobe
++     lead lag lead_a lag_a start_r start_m clr dis_b tref_delay
 CLL   lead    0 15f
 CLG   lag     0 15f
 CLLA  lead_a  0 10f
@@ -67,6 +65,7 @@ CLGA  lag_a   0 10f
 CSR   start_r 0 10f
 CSM   start_m 0 10f
 CCL   clr     0 10f
+CDB   dis_b   0 30f
 
 .control
 set num_threads=1

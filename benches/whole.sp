@@ -42,18 +42,18 @@ RTT2  tt2_src tt2 1k
 RTT3  tt3_src tt3 1k
 
 *------------------------------------------------------------- macro
-XTOP  vdda 0 vddd 0 s_pd s_arm s_dis_a s_dis_b s_ped s_hit s_bit
+XTOP  vdda 0 vddd 0 s_pd s_arm s_run s_ped s_hit s_bit
 +     start stop tg0 tg1 tg2 tg3 tt0 tt1 tt2 tt3 gasket_tof
 CDONE done  0 5f
 CRDY  ready 0 5f
 
 .control
 set num_threads=1
-save v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(clk) v(xtop.strobe) v(stop) i(vdda) i(vddd)
+save v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xtop.strobe) v(stop) i(vdda) i(vddd)
 tran $tstep $tstop 0 $tmax
-linearize v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(clk) v(xtop.strobe) v(stop)
+linearize v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xtop.strobe) v(stop)
 set wr_singlescale
-wrdata trace.txt v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(clk) v(xtop.strobe) v(stop)
+wrdata trace.txt v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xtop.strobe) v(stop)
 setplot tran1
 meas tran ia avg i(vdda) from=$tfrom to=$tstop
 meas tran id avg i(vddd) from=$tfrom to=$tstop

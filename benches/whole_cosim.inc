@@ -7,7 +7,7 @@
 
 aseq_in  [clk rst_n pd_in s_hit s_bit] [clk_d rst_n_d pd_in_d hit_d bit_d] seq_in
 aseq     [clk_d rst_n_d pd_in_d hit_d bit_d]
-+        [pd_d arm_d dis_a_d dis_b_d ped_d
++        [pd_d arm_d run_d ped_d
 +         code5_d code4_d code3_d code2_d code1_d code0_d done_d ready_d] seq_rtl
-aseq_out [pd_d arm_d dis_a_d dis_b_d ped_d code5_d code4_d code3_d code2_d code1_d code0_d done_d ready_d]
-+        [s_pd s_arm s_dis_a s_dis_b s_ped code5 code4 code3 code2 code1 code0 done ready] seq_out
+aseq_out [pd_d arm_d run_d ped_d code5_d code4_d code3_d code2_d code1_d code0_d done_d ready_d]
++        [s_pd s_arm s_run s_ped code5 code4 code3 code2 code1 code0 done ready] seq_out

@@ -89,7 +89,9 @@ Xboth  both_n    both    vdda vssa arb_buf
 XR1    both      ramp    vssa sky130_fd_pr__res_high_po w=0.35 l=4       $ RC share of the strobe delay follows the kit R and C corners
 XC1    ramp      vssa    sky130_fd_pr__cap_mim_m3_1 w=3 l=2.5
 Xsq1   ramp      settle_n vdda vssa arb_det
-Xsq2   settle_n  arn     settle  vdda vssa arb_nor2
+* settle also needs both inputs still high: the RC node outlives a fast return of both
+* inputs at 1.98 V and 85 C, and the re-armed latch then strobed the old edges again
+Xsq2   settle_n  arn     both_n  settle  vdda vssa arb_nor3
 Xsq3   settle    set_n   vdda vssa arb_inv
 
 * re-arm latch, set once both inputs have been low and cleared by the strobe
@@ -103,11 +105,13 @@ Xar2   idle      ar       arn     vdda vssa arb_nor2
 Xsa    set_n     strobe_n sa      vdda vssa arb_nand2
 Xsb    clear_n   sa       strobe_n vdda vssa arb_nand2s
 
-* bit latch, set only between settle and strobe
-Xset   settle    strobe_n win1    bit_set_n vdda vssa arb_nand3
-Xdum   settle    strobe_n win2    dummy_n   vdda vssa arb_nand3
+* bit latch, loaded only between settle and strobe and held until the next strobe reloads it,
+* so the bit outlasts the next discharge start that clears hit; pd and ped clear it
+Xbclr  pd        ped      bit_clear_n vdda vssa arb_nor2
+Xset   settle    strobe_n win1    bit_set_n   vdda vssa arb_nand3
+Xrst   settle    strobe_n win2    bit_reset_n vdda vssa arb_nand3
 Xba    bit_set_n bit_n    ba      vdda vssa arb_nand2
-Xbb    clear_n   ba       bit_n   vdda vssa arb_nand2s
+Xbb    bit_clear_n bit_reset_n ba bit_n vdda vssa arb_nand3
 
 * outputs
 Xob    bit_n     bit      vdda vssa arb_buf

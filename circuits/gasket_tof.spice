@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------
 * Needs the five block files and the kit's sky130_fd_sc_hd cells.
 .subckt gasket_tof vdda vssa vddd vssd
-+ s_pd s_arm s_dis_a s_dis_b s_ped s_hit s_bit
++ s_pd s_arm s_run s_ped s_hit s_bit
 + start stop tg0 tg1 tg2 tg3 tt0 tt1 tt2 tt3
 
 *-------------------------------------------------------------------
@@ -12,8 +12,7 @@
 XBPD   s_pd    vssd vssd vddd vddd pd    sky130_fd_sc_hd__buf_4
 XBARM  s_arm   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
 XBPED  s_ped   vssd vssd vddd vddd ped   sky130_fd_sc_hd__buf_2
-XBDA   s_dis_a vssd vssd vddd vddd dis_a sky130_fd_sc_hd__buf_2
-XBDB   s_dis_b vssd vssd vddd vddd dis_b sky130_fd_sc_hd__buf_4
+XBRUN  s_run   vssd vssd vddd vddd run   sky130_fd_sc_hd__buf_2
 
 * core results to the sequencer
 XBHIT  hit     vssd vssd vddd vddd s_hit sky130_fd_sc_hd__buf_1
@@ -32,8 +31,8 @@ XCR    vdda vssa pd hold ib_cmpr vthr vcr cmp_r comparator
 
 XARB   vdda vssa pd ped lead_a lag_a clr bit hit strobe arbiter
 
-XDLY   vdda vssa pd ib_dly tt0 tt1 tt2 tt3 cmp_r cmp_m start stop arm ped hit dis_a dis_b
-+      lead lag lead_a lag_a start_r start_m clr tref_delay
+XDLY   vdda vssa pd ib_dly tt0 tt1 tt2 tt3 cmp_r cmp_m start stop arm ped run strobe
++      lead lag lead_a lag_a start_r start_m clr dis_b tref_delay
 
 
 *-------------------------------------------------------------------
@@ -41,7 +40,7 @@ XDLY   vdda vssa pd ib_dly tt0 tt1 tt2 tt3 cmp_r cmp_m start stop arm ped hit di
 *-------------------------------------------------------------------
 Cw_pd     pd     vssa 40f
 Cw_dis_b  dis_b  vssa 30f
-Cw_dis_a  dis_a  vssa 15f
+Cw_run    run    vssa 15f
 Cw_arm    arm    vssa 15f
 Cw_ped    ped    vssa 15f
 Cw_start  start  vssa 10f

@@ -271,23 +271,31 @@ XS16  hrd    grd                               vdda vbnr vssa ta_ninv
 XI9   ped    pedn                              vdda vssa ta_inv
 XG21  pedn   arm    rpa                        vdda vssa ta_nor2
 
-* reset latches, set on the strobe's leading edge for the pair that was discharging and
-* cleared when the other pair's discharge starts
+* reset latches, set on the strobe's leading edge for the pair that was discharging
 * A level strobe would reset the next pair too, because the strobe outlives the toggle.
+* Each reset lasts on through the other pair's replica discharge (qr), so the pair is released
+* at the replica crossing R, the earliest moment a leg of its next integration can turn on.
+* The release runs through two gates from qr, so the reset has let go well before a leg of
+* an edge that follows R closely turns on.
+XG41  dis_b  qr     ncla                       vdda vssa ta_nand2
+XI45  ncla   cla                               vdda vssa ta_inv
+XI47  rpa    rpan                              vdda vssa ta_inv
 XG22  stpn   dis_b  seta2                      vdda vssa ta_nor2
-XL11  dis_b  ped    qan    qa                  vdda vssa ta_nor3
+XL11  cla    ped    qan    qa                  vdda vssa ta_nor3
 XL12  seta2  qa     qan                        vdda vssa ta_nor2
-XG23  rpa    qa     rstan                      vdda vssa ta_nor2
-XI11  rstan  rsta                              vdda vssa ta_inv wn=1.68 wp=3.36
+XG23  rpan   qan    ncla   rsta                vdda vssa ta_nand3 wn=2.52 wp=1.68
+XI11  rsta   rstan                             vdda vssa ta_inv wn=0.84 wp=1.68
 
 * pair B waits in reset from arming until the first discharge starts
 XL9   start_r start_m wbn wb                   vdda vssa ta_nor3
 XL10  ped    wb     wbn                        vdda vssa ta_nor2
+XG42  dbn    qr     nclb                       vdda vssa ta_nand2
+XI46  nclb   clb                               vdda vssa ta_inv
 XG24  stpn   dbn    setb2                      vdda vssa ta_nor2
-XL13  dbn    qbn    qb                         vdda vssa ta_nor2
+XL13  clb    ped    qbn    qb                  vdda vssa ta_nor3
 XL14  setb2  qb     qbn                        vdda vssa ta_nor2
-XG25  wb     qb     rstbn                      vdda vssa ta_nor2
-XI12  rstbn  rstb                              vdda vssa ta_inv wn=1.68 wp=3.36
+XG25  wbn    qbn    nclb   rstb                vdda vssa ta_nand3 wn=2.52 wp=1.68
+XI12  rstb   rstbn                             vdda vssa ta_inv wn=0.84 wp=1.68
 
 *-------------------------------------------------------------------
 * edge buffers, legs and end separate

@@ -42,6 +42,11 @@ XM5  y  b  vdda vdda sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2
 XM6  y  c  vdda vdda sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 .ends
 
+.subckt dly_invl a y vdda vssa
+XM1  y  a  vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ the time amplifier's strobe-pulse inverter, so both track
+XM2  y  a  vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends
+
 .subckt dly_nor2 a b y vdda vssa
 XM1  y  a  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM2  y  b  vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -71,8 +76,8 @@ X4   a   d3  en  y vdda vssa dly_nand3
 
 *------------------------------------------------------------- delay and steering
 
-.subckt tref_delay vdda vssa pd ib_dly tt0 tt1 tt2 tt3 r c start stop arm ped hit dis_a dis_b
-+ lead lag lead_a lag_a start_r start_m clr
+.subckt tref_delay vdda vssa pd ib_dly tt0 tt1 tt2 tt3 r c start stop arm ped run strobe
++ lead lag lead_a lag_a start_r start_m clr dis_b
 
 * power-down complement
 Xpdn   pd   pd_n vdda vssa dly_inv
@@ -160,10 +165,14 @@ Xgp    g1    pedge  lag_n  vdda vssa dly_nor2
 Xg3    lag_n lag    vdda vssa dly_out
 
 *------------------------------------------------------------- edge steering
-Xhitn  hit   hit_n  vdda vssa dly_inv
 Xpedn  ped   ped_n  vdda vssa dly_inv
-Xarm   arm   hit_n  ped_n arm_hit_n vdda vssa dly_nand3
-Xarmp  arm_hit_n armed vdda vssa dly_inv
+Xarm   arm   first_n ped_n arm_first_n vdda vssa dly_nand3
+Xarmp  arm_first_n armed vdda vssa dly_inv
+
+* first strobe, after which START and STOP start nothing until the next arming
+Xlivn  live   live_n vdda vssa dly_inv
+Xfst1  live_n first_n first   vdda vssa dly_nor2
+Xfst2  strobe first   first_n vdda vssa dly_nor2
 
 * pedestal edge, one edge for both leg drivers while ped is high, after pair A's reset has let go
 Xpd1   arm   pa1    vdda vssa dly_inv
@@ -177,9 +186,36 @@ Xpg2   pedge_n pedge vdda vssa dly_inv
 Xpr    start armed  pulse_r_n vdda vssa dly_pulse
 Xpm    stop  armed  pulse_m_n vdda vssa dly_pulse
 
-* loop cycles, one shared pulse
-Xpa    dis_a pd_n   loop_a_n vdda vssa dly_pulse
-Xpb    dis_b pd_n   loop_b_n vdda vssa dly_pulse
+*------------------------------------------------------------- loop control
+* pair toggle, one step on each strobe while run is high
+* run is taken at the strobe's rising edge, because the sequencer lowers it from the fifth
+* hit, which follows the fifth strobe by a few gates.
+Xck    strobe run   tog_ck_n vdda vssa dly_nand2
+Xcki   tog_ck_n tog_ck vdda vssa dly_inv
+
+* edge-triggered toggle, cleared in pd and while ped is high (pair A first)
+Xtf1   tf4    tf2    tf1  vdda vssa dly_nand2
+Xtf2   tf1    live   tog_ck tf2  vdda vssa dly_nand3
+Xtf3   tf2    tog_ck tf4  tf3  vdda vssa dly_nand3
+Xtf4   tf3    live   tog_n tf4  vdda vssa dly_nand3
+Xtf5   tf2    tog_n  tog  vdda vssa dly_nand2
+Xtf6   tog    tf3    live tog_n vdda vssa dly_nand3
+
+* pair select out, four L=0.5 inverters late
+* The time amplifier loads its role and reset latches from dis_b during its own strobe pulse,
+* which three such inverters end, so dis_b must not move before then.
+Xsd1   tog    sd1   vdda vssa dly_invl
+Xsd2   sd1    sd2   vdda vssa dly_invl
+Xsd3   sd2    sd3   vdda vssa dly_invl
+Xsd4   sd3    sd4   vdda vssa dly_invl
+Xdsb   sd4    dis_bn vdda vssa dly_buf
+Xdso   dis_bn dis_b  vdda vssa dly_out
+
+* loop cycles, one start pulse on each toggle edge
+* The enable is live, which falls before the clear lets the toggle return to pair A,
+* so the return starts no discharge.
+Xpa    dis_bn live  loop_a_n vdda vssa dly_pulse
+Xpb    dis_b  live  loop_b_n vdda vssa dly_pulse
 Xloop  loop_a_n loop_b_n loop   vdda vssa dly_nand2
 Xloopn loop     loop_n   vdda vssa dly_buf
 
@@ -198,8 +234,8 @@ Xena   tap_r en_n en       vdda vssa dly_nand2
 Xendum tap_m vdda en_dummy vdda vssa dly_nand2
 Xenb   en    en_reset_n en_n vdda vssa dly_nand2
 
-* clear, loop pulse or idle
-Xidle  arm   dis_a  dis_b idle vdda vssa dly_nor3
+* arbiter clear, on each loop pulse and between conversions
+Xidle  arm   run    idle vdda vssa dly_nor2
 Xidlen idle  idle_n vdda vssa dly_inv
 Xclr   loop_n idle_n clr0  vdda vssa dly_nand2
 Xclr1  clr0  clr1   vdda vssa dly_inv

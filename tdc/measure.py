@@ -154,3 +154,13 @@ def bisect_code(measure, target, low=0, high=15, rising=True):
         else:
             low = middle
     return nearest_code({low: value(low), high: value(high)}, target), measured
+
+
+def longest_cycle(strobes_ns, limit_ns):
+    """Longest gap between successive strobes that lies within limit_ns, so within one conversion."""
+    times = numpy.sort(_finite(strobes_ns, "strobes"))
+    gaps = numpy.diff(times)
+    gaps = gaps[gaps < limit_ns]
+    if gaps.size == 0:
+        raise ValueError(f"no two strobes within {limit_ns} ns")
+    return float(gaps.max())

@@ -15,8 +15,9 @@ DECK = runner.BENCHES / "whole.sp"
 SEQUENCERS = {"cosim": ("whole_cosim.inc", "build/logic/sequencer.vvp", "sequencer.vvp"),
               "cells": ("whole_cells.inc", "build/logic/sequencer_cells.spice", "sequencer_cells.spice")}
 TRACE = ["v(done)", "v(ready)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(code5)",
-         "v(clk)", "v(xtop.strobe)", "v(stop)"]
+         "v(xtop.strobe)", "v(stop)"]
 PERIOD_NS = 4.0
+CYCLE_LIMIT_NS = 12.0      # strobes further apart belong to different conversions
 LSB_PS = 5.0
 BITS = 6
 EDGE_PS = 50.0
@@ -44,7 +45,7 @@ class Run:
     trim_tref: int
     sequencer: str = "cosim"
     first_ns: float = 175.0             # the bias is within 0.2 mV of its levels 160 ns after PD falls
-    spacing_ns: float = 50.0
+    spacing_ns: float = 60.0            # at ss_1v62_m40 a conversion and its re-arming take about 53 ns
     gaps_ns: tuple = ()                 # spacings from each START to the next, instead of spacing_ns
     tail_ns: float = 0.0
     pd_release_ns: float = 5.0
@@ -154,14 +155,10 @@ def conversions(time, signals, vdd):
     return events
 
 
-def read_slack(time, signals, vdd):
-    """Least time from a strobe to the next rising clock edge, in ns."""
+def read_cycle(time, signals, vdd):
+    """Longest time from one strobe to the next within a conversion, in ns."""
     strobes = crossings(time, signals["v(xtop.strobe)"], vdd / 2)
-    edges = crossings(time, signals["v(clk)"], vdd / 2)
-    slacks = [float(edges[edges > strobe][0] - strobe) for strobe in strobes if numpy.any(edges > strobe)]
-    if not slacks:
-        raise ValueError("no strobe before a clock edge in the trace")
-    return min(slacks) * 1e9
+    return measure.longest_cycle(strobes * 1e9, CYCLE_LIMIT_NS)
 
 
 # ---------------------------------------------------------------- running
@@ -179,7 +176,7 @@ def simulate(run, env):
         raise RuntimeError(f"no trace in {path}")
     time, signals = read_trace(path / "trace.txt", TRACE)
     run.results["events"] = conversions(time, signals, env["vdd"])
-    run.results["slack_ns"] = read_slack(time, signals, env["vdd"])
+    run.results["cycle_ns"] = read_cycle(time, signals, env["vdd"])
     run.results["stops"] = crossings(time, signals["v(stop)"], env["vdd"] / 2)
     found = runner.figures(output)
     for key in ("supply_a", "supply_d"):
@@ -232,16 +229,16 @@ def convert(name, events, env, runs, **options):
     runs = [Run(f"{name}_{index}", chunk, gain_code, tref_code, **options)
             for index, chunk in enumerate(split(events, runs))]
     run_all(runs, env)
-    codes, latencies, slacks = [], [], []
+    codes, latencies, cycles = [], [], []
     for run in runs:
         run_codes, run_latencies = match_codes(run)
         codes += run_codes
         latencies += run_latencies
-        slacks.append(run.results["slack_ns"])
+        cycles.append(run.results["cycle_ns"])
     record = runner.folder(env, ".") / f"{name}_codes.txt"
     record.write_text("".join(f"{event.interval_ps:8.2f} {event.width_ns:5.1f} {event.second_start_ns:4.1f} {code:3d}\n"
                               for event, code in zip(events, codes)))
-    return codes, latencies, min(slacks)
+    return codes, latencies, max(cycles)
 
 
 def print_conversion_time(intervals, codes, latencies):
@@ -257,11 +254,11 @@ def print_conversion_time(intervals, codes, latencies):
 
 def bench_transfer(env):
     intervals = centres(32)
-    codes, latencies, slack = convert("transfer", [Event(t) for t in intervals], env, runs=3)
+    codes, latencies, cycle = convert("transfer", [Event(t) for t in intervals], env, runs=3)
     print(f"max_error_lsb = {measure.code_error_lsb(intervals, codes):.3f}")
     print(f"ideal_error_lsb = {measure.ideal_code_error_lsb(intervals, codes):.3f}")
     print_conversion_time(intervals, codes, latencies)
-    print(f"bit_slack_ns = {slack:.3f}")
+    print(f"cycle_ns = {cycle:.3f}")
 
 
 # second-edge cases, each an interval of the sixteen so that its code can be compared
@@ -276,7 +273,7 @@ def bench_agree(env):
     events += [Event(t) for t, _ in OUT_OF_RANGE]
     events += [Event(t, second_start_ns=6.0) for t in SECOND_START]
     events += [Event(t, width_ns=20.0) for t in WIDE_PULSES]
-    codes, latencies, slack = convert("agree", events, env, runs=2)
+    codes, latencies, cycle = convert("agree", events, env, runs=2)
     fitted = codes[:16]
     print(f"max_error_lsb = {measure.code_error_lsb(intervals, fitted):.3f}")
     print(f"ideal_error_lsb = {measure.ideal_code_error_lsb(intervals, fitted):.3f}")
@@ -288,7 +285,7 @@ def bench_agree(env):
     later = list(zip(events[16 + len(OUT_OF_RANGE):], codes[16 + len(OUT_OF_RANGE):]))
     print(f"second_edge_errors = {sum(int(code != reference[event.interval_ps]) for event, code in later)}")
     print_conversion_time(intervals, fitted, latencies[:16])
-    print(f"bit_slack_ns = {slack:.3f}")
+    print(f"cycle_ns = {cycle:.3f}")
 
 
 def bench_power(env):
@@ -322,8 +319,8 @@ WAKE_INTERVAL_PS = 162.5
 def bench_wakeup(env):
     """Conversions from READY on; the first whose code is valid ends the wake-up."""
     gain_code, tref_code, _ = trims.search(env)
-    events = [Event(WAKE_INTERVAL_PS) for _ in range(3)]
-    run = Run("wakeup", events, gain_code, tref_code, first_ns=130.0, spacing_ns=45.0, tail_ns=0.0,
+    events = [Event(WAKE_INTERVAL_PS) for _ in range(2)]
+    run = Run("wakeup", events, gain_code, tref_code, first_ns=130.0, tail_ns=0.0,
               measure_from_ns=130.0)
     simulate(run, env)
     done = run.results["events"]

@@ -195,3 +195,23 @@ def test_fold_rejects_garbled_input():
         measure.fold_deviation([-1.0, 1.0], [2.0])
     with pytest.raises(ValueError):
         measure.fold_deviation([-1.0, 1.0], [2.0, float("nan")])
+
+
+# ---------------------------------------------------------------- loop cycle
+
+def test_longest_cycle_within_a_conversion():
+    # two conversions of six strobes 50 ns apart, one slow cycle of 4.2 ns
+    first = [175.0, 178.1, 181.2, 185.4, 188.5, 191.6]
+    second = [t + 50.0 for t in first]
+    assert measure.longest_cycle(first + second, 12.0) == pytest.approx(4.2)
+    assert measure.longest_cycle((second + first)[::-1], 12.0) == pytest.approx(4.2)
+    assert measure.longest_cycle([1.0, 3.1, 11.5], 12.0) == pytest.approx(8.4)
+
+
+def test_longest_cycle_rejects_lone_or_garbled_strobes():
+    with pytest.raises(ValueError):
+        measure.longest_cycle([175.0, 225.0], 12.0)
+    with pytest.raises(ValueError):
+        measure.longest_cycle([], 12.0)
+    with pytest.raises(ValueError):
+        measure.longest_cycle([1.0, float("nan")], 12.0)
