@@ -28,16 +28,17 @@ The table lists the nine findings of the first review.
      - blocks
      - At ss_1v62_m40 the replica crossing and R arrive about 2.0 to 2.5 ns after the clock edge,
        later than a bit read on the falling edge, so every code reads 21 or 42.
-     - The arbiter latches the bit on a strobe that follows hit. The resets are launched by that
-       strobe, and the sequencer reads the latch on the next rising edge.
-     - ``bit_slack_ns`` of the agree bench at every corner (least time from a strobe to the next
-       rising clock edge), and transfer_corners at ss_1v62_m40.
+     - The arbiter latches the bit on a strobe, and each strobe starts the next cycle through a
+       pair toggle in the core, so no clock edge lies inside the loop. The sequencer takes the bits
+       in flops clocked by hit.
+     - ``cycle_ns`` of the agree bench at every corner (longest strobe-to-strobe cycle),
+       transfer_corners at ss_1v62_m40 and cold_absolute_error at 1.62 V and -40 C.
    * - DR2
      - blocks
      - START at 0 and STOP at 237.5 ps as 1 ns pulses. The arbiter resets when its inputs fall at
        1.2 ns, long before hit has passed two synchroniser flops, so the code reads 16.
-     - START and STOP only start the discharges, as edge-set latches in the time amplifier. Bit
-       and hit are held in arbiter latches until the next discharge clears them.
+     - START and STOP only start the discharges, as edge-set latches in the time amplifier. hit is
+       held until the next discharge starts, and bit until the next strobe reloads it.
      - The transfer and agree benches drive START and STOP as 1 ns pulses through 50 ohm.
    * - DR3
      - blocks
@@ -112,8 +113,8 @@ circuits and logic do about each, and what was simulated.
    * - SR2
      - blocks
      - A second START or STOP edge after the first hit restarts a discharge and spoils the code.
-     - The steering passes START and STOP only while arm is high and hit is low, and the
-       discharge latches are set on edges, so a long pulse cannot restart a discharge.
+     - The steering passes START and STOP only while arm is high and until the first strobe, and
+       the discharge latches are set on edges, so a long pulse cannot restart a discharge.
      - ``second_edge_errors`` of the agree bench at every corner (a second START 6 ns after STOP,
        and 20 ns pulses), held by the second_edge row.
    * - SR3
@@ -132,7 +133,8 @@ circuits and logic do about each, and what was simulated.
    * - SR5
      - blocks
      - Intervals well above 320 ps give a mid-scale code, because a late hit reads as a 0.
-     - A missing hit at a read edge makes that bit and every later one a 1.
+     - Every cycle of an out-of-range input still ends in a strobe, and a loop whose sixth strobe
+       has not come 16 clock periods after its first was seen ends with code 63.
      - The logic bench converts 1 ns (code 63) and -100 ps (code 0). On transistors,
        ``out_of_range_errors`` of the agree bench (470 ps, 1 ns and -150 ps at every corner), held
        by the out_of_range row.
@@ -196,3 +198,24 @@ findings, what the circuits and logic now do, and the run that covers each.
        corner spread of at most 20 ps come with the corners issue.
      - loop_offset_sigma, reference_step and absolute_error; the trim step is 4.6 ps today
        (``trims.txt`` of the transfer bench at tt).
+
+4 Findings from the whole circuit
+---------------------------------
+
+The table gives the finding that whole-circuit runs outside the three corners made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - WC1
+     - blocks
+     - At tt with 1.62 V and -40 C a strobe came after the clock edge that swapped the pairs, and
+       no code was valid.
+     - The loop is self-timed, each strobe toggling the pair while run is high.
+     - cold_absolute_error and cold_conversion_time.

@@ -8,22 +8,27 @@ the fine interpolator behind the coarse counter of a LiDAR time-of-flight receiv
 The conversion is a binary search on time. The leading edge is delayed by the reference Tref
 (160 ps), an SR-latch arbiter decides which edge now leads, and a dual-slope time amplifier doubles
 the residue on a MIM capacitor and plays it back as a new pair of edges. The pair re-enters the same
-delay cell, arbiter and amplifier, one bit per 4 ns cycle.
+delay cell, arbiter and amplifier, one bit per cycle. The loop is self-timed: each strobe of the
+arbiter toggles the pair of capacitors and starts the next discharge while the sequencer holds run
+high, so no clock edge lies inside a conversion.
 
 ```
- START ──┐                                                   ┌── STOP
-         ▼                                                   ▼
-   ┌────────────┐ start_r, start_m ┌────────────────────────────┐ vcm, vcr ┌──────────────┐
-   │ tref_delay │─────────────────►│ time_amp                   │─────────►│ comparator x2│
-   │ steering,  │◄── lead, lag ────│ sources X, Y, pairs A, B,  │◄─ cmp_m ─│ main and     │
-   │ Tref cell  │◄─────────── cmp_r (R), cmp_m (C) ─────────────────────────┤ replica      │
-   └─────┬──────┘                  └─────────────▲──────────────┘          └──────────────┘
-         │ lead, lag                             │ strobe
-         ▼                                       │
-   ┌────────────┐  bit, hit         ┌────────────┴──┐
-   │ arbiter    │──────────────────►│ sequencer     │◄── CLK, RST_N, PD
-   └────────────┘                   │ SystemVerilog │──► CODE[5:0], DONE, READY
-   bias_ref: currents, vrst, vthm, vthr             └───────────────┘
+ START ──┐                                                    ┌── STOP
+         ▼                                                    ▼
+   ┌─────────────┐ start_r, start_m ┌───────────────────────────┐ vcm, vcr ┌──────────────┐
+   │ tref_delay  │ dis_b            │ time_amp                  │─────────►│ comparator x2│
+   │ steering,   │─────────────────►│ sources X, Y, pairs A, B, │◄─ cmp_m ─│ main and     │
+   │ Tref cell,  │───── lead, lag ─►│ role and reset latches    │          │ replica      │
+   │ pair toggle │◄─────────── cmp_r (R), cmp_m (C) ────────────────────────┤              │
+   └──┬───────▲──┘                  └─────────────▲─────────────┘          └──────────────┘
+      │       │ strobe                            │ strobe, bit
+      │       └──────────────┬────────────────────┘
+      ▼ lead_a, lag_a        │
+   ┌─────────────┐           │       ┌───────────────┐
+   │ arbiter     │───────────┴──────►│ sequencer     │◄── CLK, RST_N, PD
+   └─────────────┘  strobe, hit, bit │ SystemVerilog │──► CODE[5:0], DONE, READY
+   bias_ref: currents, vrst,         └───────┬───────┘
+   vthm, vthr                                └──► pd, arm, ped, run to the core
 ```
 
 ## 1 Status
