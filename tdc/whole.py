@@ -35,6 +35,7 @@ class Event:
     interval_ps: float
     width_ns: float = 1.0
     second_start_ns: float = 0.0        # a further START rising this long after STOP, 0 for none
+    after_ns: float = 0.0               # START to the next START, 0 for the run's spacing
 
 
 @dataclass
@@ -59,14 +60,14 @@ class Run:
 
     @property
     def starts_ns(self):
-        gaps = self.gaps_ns or (self.spacing_ns,) * (len(self.events) - 1)
+        gaps = self.gaps_ns or tuple(event.after_ns or self.spacing_ns for event in self.events[:-1])
         if len(gaps) != len(self.events) - 1:
             raise ValueError(f"{self.name}: {len(self.events)} events need {len(self.events) - 1} gaps")
         return [self.first_ns + sum(gaps[:k]) for k in range(len(self.events))]
 
     @property
     def stop_ns(self):
-        return self.starts_ns[-1] + self.spacing_ns + self.tail_ns
+        return self.starts_ns[-1] + (self.events[-1].after_ns or self.spacing_ns) + self.tail_ns
 
 
 def pulses(rises_ns, widths_ns, vdd):
@@ -265,12 +266,15 @@ def bench_transfer(env):
 SECOND_START = (72.5, 252.5)
 WIDE_PULSES = (112.5, 212.5)
 OUT_OF_RANGE = ((470.0, 63), (1000.0, 63), (-150.0, 0))
+# At ss_1v62_m40 a 1 ns input gave DONE 62.5 ns after STOP, its cycles lengthening to 10.6 ns
+# as the fuller capacitors leave their sources' headroom, and READY 8 ns later.
+OUT_OF_RANGE_AFTER_NS = 90.0
 
 
 def bench_agree(env):
     intervals = centres(16)
     events = [Event(t) for t in intervals]
-    events += [Event(t) for t, _ in OUT_OF_RANGE]
+    events += [Event(t, after_ns=OUT_OF_RANGE_AFTER_NS) for t, _ in OUT_OF_RANGE]
     events += [Event(t, second_start_ns=6.0) for t in SECOND_START]
     events += [Event(t, width_ns=20.0) for t in WIDE_PULSES]
     codes, latencies, cycle = convert("agree", events, env, runs=2)
@@ -314,13 +318,15 @@ def bench_power_down(env):
 
 
 WAKE_INTERVAL_PS = 162.5
+# At ss_1v62_m40 the first conversion after wake-up gave DONE 56 ns after STOP and READY 8 ns later.
+WAKE_GAP_NS = 80.0
 
 
 def bench_wakeup(env):
     """Conversions from READY on; the first whose code is valid ends the wake-up."""
     gain_code, tref_code, _ = trims.search(env)
     events = [Event(WAKE_INTERVAL_PS) for _ in range(2)]
-    run = Run("wakeup", events, gain_code, tref_code, first_ns=130.0, tail_ns=0.0,
+    run = Run("wakeup", events, gain_code, tref_code, first_ns=130.0, gaps_ns=(WAKE_GAP_NS,), tail_ns=0.0,
               measure_from_ns=130.0)
     simulate(run, env)
     done = run.results["events"]

@@ -35,68 +35,70 @@ high, so no clock edge lies inside a conversion.
 
 Every analog block exists on transistors, and the whole circuit converts with the sequencer acting
 in ngspice (the RTL in d_cosim). The time amplifier integrates each edge on its own capacitor, with
-one common end for both, so the fold sits at the arbiter's decision. At the typical corner the
-32-interval transfer is within 1 LSB. At ss_1v62_m40 the first cycle decides, but the later cycles
-are lost, so every code reads 0 or 63. Nothing is drawn yet. Every unmet row is listed in
-signoff/pending, and the design failures are described under doc/notes/.
+one common end for both, so the fold sits at the arbiter's decision, and the loop times itself from
+strobe to strobe. The 32-interval transfer at the typical corner and the 16-interval transfer at
+every corner are within 1 LSB after a fitted line. These conditions still fail:
+
+- ss_1v62_m40: codes lie up to 2 LSB from T / 5 ps, a second START changes one code, and the first
+  conversion after wake-up gives a wrong code.
+- The power-down current, the active power and the fold linearity at ff_1v98_85 are over their
+  limits, and the real-number model is not built.
+
+Nothing is drawn yet. Every unmet row is listed in signoff/pending, and the design failures are
+described under doc/notes/.
 
 ## 2 Results
 
 The table gives each row with the run that made its figure. Unless a row says otherwise, the
-figures come from one run of `.ci/run` on a clean clone of commit 7b5e0ab with 8 cores. No block is
+figures come from one run of `.ci/run` on a clean clone of commit 3fad937 with 8 cores. No block is
 drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |-----|-------|--------|--------|--------|-----|
-| transfer_typical | at most 1 LSB | 0.818 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
+| transfer_typical | at most 1 LSB | 0.869 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
 | absolute_error_typical | at most 1 LSB | 1 LSB | tt_1v80_25 | schematic | transfer |
-| transfer_corners | at most 1 LSB | 0.515 (tt), 28.535 (ss, not met), 0.607 (ff) LSB | all | schematic | agree, 16 intervals |
-| absolute_error | at most 1 LSB | 1 (tt), 30 (ss, not met), 1 (ff) LSB | all | schematic | agree |
-| conversion_time | at most 50 ns | 37.46 (tt), 39.50 (ss), 37.47 (ff) ns | all | schematic, not extracted | agree |
-| time_amp_gain | 1.98 to 2.02 | 1.9985 at code 8 (tt), 1.9905 at code 9 (ss), 2.0036 at code 6 (ff) | all | schematic | time_amp |
-| fold_linearity | at most 0.5 ps | 0.406 (tt), 0.415 (ss), 0.555 (ff, not met) ps | all | schematic | time_amp |
+| transfer_corners | at most 1 LSB | 0.585 (tt), 0.981 (ss), 0.607 (ff) LSB | all | schematic | agree, 16 intervals |
+| absolute_error | at most 1 LSB | 1 (tt), 2 (ss, not met), 1 (ff) LSB | all | schematic | agree |
+| cold_absolute_error | at most 1 LSB | 1 LSB | tt at 1.62 V, -40 C | schematic | cold, 4 intervals |
+| cold_conversion_time | at most 50 ns | 39.48 ns | tt at 1.62 V, -40 C | schematic | cold |
+| conversion_time | at most 50 ns | 35.49 (tt), 43.49 (ss), 27.49 (ff) ns | all | schematic, not extracted | agree |
+| time_amp_gain | 1.98 to 2.02 | 1.9920 at code 8 (tt), 1.9807 at code 8 (ss), 2.0031 at code 6 (ff) | all | schematic | time_amp |
+| fold_linearity | at most 0.5 ps | 0.348 (tt), 0.177 (ss), 0.535 (ff, not met) ps | all | schematic | time_amp |
 | out_of_range | 0 wrong codes | 0 at every corner | all | schematic | agree |
-| second_edge | 0 changed codes | 0 at every corner | all | schematic | agree |
-| arbiter_offset_sigma | at most 1 ps | 0.425 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
+| second_edge | 0 changed codes | 0 (tt), 1 (ss, not met), 0 (ff) | all | schematic | agree |
+| arbiter_offset_sigma | at most 1 ps | 0.4205 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
 | bias_startup | at most 100 ns | 59.9 (tt), 77.5 (ss), 50.5 (ff) ns | all | schematic | bias |
-| wakeup_time | at most 200 ns | 161.5 (tt), 173.5 (ss), 161.5 (ff) ns | all | schematic | wakeup |
-| power_down_current | at most 1 uA | 11.22 uA, not met | ff_1v98_85 | schematic | power_down |
-| active_power | at most 1.5 mW | 1.586 mW, not met | tt_1v80_25 | schematic, RTL sequencer | power |
+| wakeup_time | at most 200 ns | 157.5 (tt), 249.5 (ss, not met), 153.5 (ff) ns | all | schematic | wakeup |
+| power_down_current | at most 1 uA | 12.06 uA, not met | ff_1v98_85 | schematic | power_down |
+| active_power | at most 1.5 mW | 1.614 mW, not met | tt_1v80_25 | schematic, RTL sequencer | power |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL in Icarus | logic |
-| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.238 ns, 0.119 ns | slow and fast Liberty | routed sequencer | flow |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.025 ns, 0.049 ns | slow and fast Liberty | routed sequencer | flow |
 | logic_route_violations | 0 | 0 | none | routed sequencer | flow |
 | model_agreement, dnl, inl | | not built | | model | |
 
-At ss_1v62_m40 the wake-up figure counts the first conversion whose code equals the settled one,
-and both read 0 for 162.5 ps, so that figure does not show a correct conversion. The active power
-holds the analog supply (874.8 uA) and the kit buffers of the top level (6.4 uA). The sequencer runs
-as RTL in that bench, so its own share is not in the figure. The stretch row rate_20msps gave a
-44 ns period at tt and ff and no figure at ss, where the conversions 50 ns apart were already wrong.
-The 212.5 ps interval of the second-edge cases lies on a code edge at tt: with 20 ns pulses it read
-42, as in the sixteen-interval run, but 43 in the CI run of 87311eb, where the events were split
-over four runs instead of two and so met the clock at other phases. The same agree runs gave the
-same codes in the CI runs of a07e813 and 7b5e0ab.
+The active power holds the analog supply (894.2 uA) and the kit buffers of the top level (2.4 uA).
+The sequencer runs as RTL in that bench, so its own share is not in the figure. The stretch row
+rate_20msps gave a 44 ns period at tt and ff and no figure at ss, where the conversions 50 ns apart
+were already wrong.
 
 Other figures of the same run are given below.
 
 | Figure | Value | Run |
 |--------|-------|-----|
-| Gain trim code chosen by the search | 8 (tt), 9 (ss), 6 (ff) | agree, trims.txt |
-| Reference trim code chosen by the search | 9 (tt), 3 (ss), 15 (ff) | agree, trims.txt |
-| Effective reference at codes 9 and 10 | 158.54 and 163.13 ps (tt) | transfer, trims.txt |
-| Worst deviation from the gain fitted over 0 to 160 ps | 0.955 (tt), 1.048 (ss), 1.644 (ff) ps | time_amp |
-| Replica crossing after the discharge start | 1744 (tt), 2524 (ss), 1368 (ff) ps | time_amp |
-| Reset level and comparator threshold | 0.5946 and 0.6033 V (tt), 0.5994 and 0.5994 V (ss), 0.5995 and 0.6091 V (ff) | time_amp |
-| C - R of pair A less pair B at 80 ps | -0.02 (tt), -0.07 (ss), -0.05 (ff) ps | time_amp |
-| Least time from a strobe to the next clock edge | 0.007 (tt), 0.191 (ss), 0.318 (ff) ns | agree |
-| Least time from a strobe to the next clock edge | 0.174 ns (tt) | transfer |
+| Gain trim code chosen by the search | 8 (tt), 8 (ss), 6 (ff); 6 at tt with 1.62 V and -40 C | agree and cold, trims.txt |
+| Reference trim code chosen by the search | 9 (tt), 3 (ss), 15 (ff); 9 at tt with 1.62 V and -40 C | agree and cold, trims.txt |
+| Effective reference at codes 9 and 10 | 158.80 and 163.39 ps (tt) | transfer, trims.txt |
+| Worst deviation from the gain fitted over 0 to 160 ps | 0.698 (tt), 0.345 (ss), 1.557 (ff) ps | time_amp |
+| Replica crossing after the discharge start | 1768 (tt), 2563 (ss), 1387 (ff) ps | time_amp |
+| Reset level and comparator threshold | 0.5886 and 0.6032 V (tt), 0.5949 and 0.5994 V (ss), 0.5949 and 0.6089 V (ff) | time_amp |
+| C - R of pair A less pair B at 80 ps | -0.03 (tt), -0.23 (ss), 0.05 (ff) ps | time_amp |
+| Longest strobe-to-strobe cycle | 7.287 (tt), 10.583 (ss), 5.364 (ff) ns | agree |
+| Longest strobe-to-strobe cycle | 4.220 ns (tt) | transfer |
 
-The bit slack at tt is nearly gone since Tp was lengthened for the fold linearity, so the loop
-needs a faster comparator or discharge before anything else is added to it. The job took 47
-minutes on 8 cores and 326 minutes of CPU, over the 45 minutes and 150 CPU minutes aimed at; its
-17 whole-circuit runs (122 conversions) alone took 235 CPU minutes. doc/cpu_times.md gives each
-bench's share, and doc/notes/ci-time.md the three attempts at the budget. A confirming run on a
-clean clone of 03be8d3 gave the same figures in 45.7 minutes and 303.8 CPU minutes.
+An in-range cycle takes about 4 ns at tt and 5.9 ns at ss. The longest cycles in the agree runs
+belong to the out-of-range inputs, whose fuller capacitors take longer to discharge. The job took
+JOB_FIGURES. doc/cpu_times.md gives each bench's share, and doc/notes/ci-time.md the attempts at the
+budget of 45 minutes and 150 CPU minutes.
 
 ## 3 Set-up
 

@@ -34,3 +34,22 @@ flops clocked by hit and synchronises only the sixth.
 The time_amp bench now runs 5.4 ns cycles and starts its first cycle 1.4 ns later, because the
 longer reset overlapped its fixed residue edges at ss_1v62_m40, and the whole-circuit benches space
 their conversions 60 ns apart, because at ss a conversion and its re-arming take about 53 ns.
+
+## 4 Results and what still fails
+
+In the CI run of 3fad937 the cold bench gave codes 4, 20, 36 and 53 for 22.5, 102.5, 182.5 and
+262.5 ps (trim codes 6 and 9), 1 LSB from T / 5 ps at worst, and DONE 39.48 ns after STOP at the
+slowest. The agree bench at ss_1v62_m40 gave codes within 0.981 LSB of a fitted line and DONE within
+43.49 ns, and its longest in-range cycle was about 5.9 ns. Codes there still lie up to 2 LSB from
+T / 5 ps. Outside CI, during the repair, `signoff sim` of the cold bench's four intervals at the
+twelve crossings of tt, ss and ff with 1.62 and 1.98 V and -40 and 85 C gave six strobes and DONE in
+every conversion. Only ss with 1.98 V and 85 C was run again after the arbiter's settle change, and
+gave 4, 20, 36 and 52. The codes missed by more than 1 LSB only at ff with -40 C, where no
+reference code reaches 160 ps, and at ss with 1.62 V and 85 C (262.5 ps read 50).
+
+The same CI run showed that the agree bench's 60 ns spacing was too short after its out-of-range
+inputs at ss_1v62_m40. There a 1 ns input gave DONE 62.5 ns after STOP, its cycles lengthening to
+10.6 ns as the fuller capacitors left their sources' headroom, and READY came back after the next
+START (-150 ps), which was lost. The bench now leaves 90 ns after each out-of-range input. The
+wakeup bench's second conversion came while the first, 56 ns long at ss, was still re-arming, so it
+now follows 80 ns after the first.
