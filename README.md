@@ -41,6 +41,7 @@ every corner are within 1 LSB after a fitted line. These conditions still fail:
 
 - ss_1v62_m40: codes lie up to 2 LSB from T / 5 ps, a second START changes one code, and the first
   conversion after wake-up gives a wrong code.
+- Fast transistors at 1.98 V and -40 C: no reference trim code reaches 160 ps.
 - The power-down current, the active power and the fold linearity at ff_1v98_85 are over their
   limits, and the real-number model is not built.
 
@@ -66,6 +67,7 @@ drawn yet, so every transistor figure comes from the schematic with estimated wi
 | fold_linearity | at most 0.5 ps | 0.348 (tt), 0.177 (ss), 0.535 (ff, not met) ps | all | schematic | time_amp |
 | out_of_range | 0 wrong codes | 0 at every corner | all | schematic | agree |
 | second_edge | 0 changed codes | 0 (tt), 1 (ss, not met), 0 (ff) | all | schematic | agree |
+| reference_range_fast_cold | at least 160 ps | 129.66 ps at code 15, not met | ff at 1.98 V, -40 C | schematic | tref_delay |
 | arbiter_offset_sigma | at most 1 ps | 0.4205 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
 | bias_startup | at most 100 ns | 59.9 (tt), 77.5 (ss), 50.5 (ff) ns | all | schematic | bias |
 | wakeup_time | at most 200 ns | 157.5 (tt), 249.5 (ss, not met), 153.5 (ff) ns | all | schematic | wakeup |

@@ -1,0 +1,47 @@
+# Reference delay below 160 ps at every trim code with fast transistors and cold
+
+## 1 Failure
+
+With fast transistors at 1.98 V and -40 C the tref_delay bench (ideal 10 uA bias, the bench's own
+loads) gave 86.94 ps at trim code 0 and 129.66 ps at code 15, so no code reaches 160 ps. At
+ff_1v98_85 the reference search already picks code 15, the top of the range. The row
+reference_range_fast_cold holds this case. Both figures come from `signoff sim` of the tref_delay
+bench at ff_1v98_85 with vdd = 1.98 and temp = -40, outside CI.
+
+## 2 Cause
+
+A probe deck outside the project, with the tref_delay bench's stimulus at codes 0 and 15, split
+the delay at code 0 into the parts below, each taken as the lead path's time less the lag path's.
+
+| Part | ff, 1.98 V, -40 C | ff, 1.98 V, 85 C | tt_1v80_25 | ss, 1.62 V, -40 C | ss, 1.62 V, 85 C |
+|------|------|------|------|------|------|
+| switch gate at half supply to the ramp at 0.2 V | 38.8 | 56.6 | 54.0 | 51.8 | 73.0 |
+| ramp from 0.2 V to half supply | 41.0 | 58.5 | 40.3 | 39.7 | 43.2 |
+| detector, ramp at half supply to its output | 8.4 | 16.0 | 24.6 | 38.6 | 44.2 |
+| the rest, both paths alike | -1.3 | -6.2 | -2.3 | 7.3 | -2.5 |
+| delay at code 0 (ps) | 86.9 | 124.9 | 116.6 | 137.3 | 157.9 |
+
+The follower's voltage on the 15 kohm resistor, which sets the ramp current, moved only from 0.559
+to 0.637 V over these cases. Most of the spread lies elsewhere. The ramp starts only once the
+steering has moved the current from the sink to the ramp, which waits for the switch gate to come
+near 0 V and for its complement to turn the sink switch off, while the lag path's switch, whose
+source is the supply, turns on early in the same edge. At 1.62 V the current source runs out of
+headroom as the ramp nears the detector's threshold, so the ramp slows where it is timed and the
+detector sees a slow input. Both grow as the logic slows, and the trim capacitors scale only the
+ramp, so code 15 gives 1.4 to 1.8 times the delay of code 0 while the delay at one code moves by
+1.8 times over the cases above.
+
+## 3 Attempts
+
+| Attempt | Change | Code 0, ff 1.98 V -40 C | Code 15, ff 1.98 V -40 C | Code 0, ss 1.62 V 85 C |
+|---------|--------|------|------|------|
+| 1 | switch gates driven by a NAND and two inverters (6 um NMOS last), detector with a 2 um NMOS and a 0.5 um PMOS | 69.0 | 106.1 | 126.2 |
+
+Attempt 1 narrowed the spread at code 0 from 71 to 57 ps but left its ratio at 1.8 and moved the
+whole range down, so code 15 at the fast and cold end fell further below 160 ps. It was not kept.
+
+## 4 Fix
+
+Not found yet. The ramp must start at the switch edge in the same way as the lag path's, and stay
+linear up to the detector's threshold at 1.62 V, before the choice of ramp current can make the
+delay follow R times C.
