@@ -51,7 +51,7 @@ described under doc/notes/.
 ## 2 Results
 
 The table gives each row with the run that made its figure. Unless a row says otherwise, the
-figures come from one run of `.ci/run` on a clean clone of commit 3fad937 with 8 cores. No block is
+figures come from one run of `.ci/run` on a clean clone of commit a1c94be with 8 cores. No block is
 drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
 
 | Row | Limit | Figure | Corner | Source | Run |
@@ -94,13 +94,14 @@ Other figures of the same run are given below.
 | Replica crossing after the discharge start | 1768 (tt), 2563 (ss), 1387 (ff) ps | time_amp |
 | Reset level and comparator threshold | 0.5886 and 0.6032 V (tt), 0.5949 and 0.5994 V (ss), 0.5949 and 0.6089 V (ff) | time_amp |
 | C - R of pair A less pair B at 80 ps | -0.03 (tt), -0.23 (ss), 0.05 (ff) ps | time_amp |
-| Longest strobe-to-strobe cycle | 7.287 (tt), 10.583 (ss), 5.364 (ff) ns | agree |
+| Longest strobe-to-strobe cycle | 7.288 (tt), 10.583 (ss), 5.365 (ff) ns | agree |
 | Longest strobe-to-strobe cycle | 4.220 ns (tt) | transfer |
 
-An in-range cycle takes about 4 ns at tt and 5.9 ns at ss. The longest cycles in the agree runs
-belong to the out-of-range inputs, whose fuller capacitors take longer to discharge. The job took
-JOB_FIGURES. doc/cpu_times.md gives each bench's share, and doc/notes/ci-time.md the attempts at the
-budget of 45 minutes and 150 CPU minutes.
+In the same run's traces an in-range cycle took at most 4.2 ns at tt (transfer) and about 5.9 ns at
+ss (agree). The longest cycles in the agree runs belong to the out-of-range inputs, whose fuller
+capacitors take longer to discharge. The job took 67.0 minutes on 8 cores and 457.8 minutes of
+CPU, over the 45 minutes and 150 CPU minutes aimed at. doc/cpu_times.md gives each bench's share,
+and doc/notes/ci-time.md the attempts at that budget.
 
 ## 3 Set-up
 

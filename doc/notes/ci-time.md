@@ -14,6 +14,8 @@ of `.ci/run` on a clean clone with 8 cores and an empty HOME.
 | 3 | a07e813 | two runs at once, two runs each for transfer and agree, gain search as one run | 55.5 min | 321 min |
 | after 3 | 7b5e0ab | transfer in three runs, three at once | 47 min | 326 min |
 | after 3 | 03be8d3 | the same benches, confirming run | 45.7 min | 303.8 min |
+| after 3 | 3fad937 | self-timed loop, 60 ns between conversions, cold bench added | 73.9 min | 496.5 min |
+| after 3 | a1c94be | 90 ns after each out-of-range input, 80 ns in wakeup, reference row added | 67.0 min | 457.8 min |
 
 ## 2 Cause
 
@@ -37,9 +39,13 @@ to finish, so the wall time did not fall.
 
 ## 3 Fix
 
-Not found yet. The commit after attempt 3 splits transfer into three runs, so that it ends sooner
-once started: the job took 47 min and 326 CPU min. What is left is in the circuit's cost per
-conversion and in the number of conversions the rows ask for; ci_time stays in signoff/pending with
-the figures of the CI run of 7b5e0ab. Two leads are open: the event-driven sequencer, which keeps the
-time step near 5 ps inside a conversion whatever trtol says, and the trim searches, which every
-whole-circuit bench repeats (58 CPU min in that run).
+Not found yet. What is left is in the circuit's cost per conversion and in the number of
+conversions the rows ask for; ci_time stays in signoff/pending with the figures of the CI run of
+a1c94be, which doc/cpu_times.md splits by bench. The self-timed loop made each whole-circuit run
+dearer: outside CI, the same two-conversion deck took 379 s of CPU on the self-timed circuit and
+305 s on the clocked one, 15 % more per time point and 8 % more time points, from the 60 ns spacing
+that the slow corner needs. The run of 3fad937 also had the cold bench added. Two leads are open:
+the event-driven sequencer, which keeps the time step near 5 ps inside a conversion whatever trtol
+says, and the trim searches, which every whole-circuit bench repeats (68 CPU min in the run of
+a1c94be). Architecture section 7 budgets the benches so that only the benches whose figures depend
+on the trims search them and only the wakeup bench wakes up from PD; the benches do not do that yet.

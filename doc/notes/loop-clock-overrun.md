@@ -50,6 +50,7 @@ reference code reaches 160 ps, and at ss with 1.62 V and 85 C (262.5 ps read 50)
 The same CI run showed that the agree bench's 60 ns spacing was too short after its out-of-range
 inputs at ss_1v62_m40. There a 1 ns input gave DONE 62.5 ns after STOP, its cycles lengthening to
 10.6 ns as the fuller capacitors left their sources' headroom, and READY came back after the next
-START (-150 ps), which was lost. The bench now leaves 90 ns after each out-of-range input. The
-wakeup bench's second conversion came while the first, 56 ns long at ss, was still re-arming, so it
-now follows 80 ns after the first.
+START (-150 ps), which was lost. The bench now leaves 90 ns after each out-of-range input, and in
+the CI run of a1c94be -150 ps read 0 at ss. The wakeup bench's second conversion came while the
+first, 56 ns long at ss, was still re-arming, so it now follows 80 ns after the first; in the same
+run the first conversion after wake-up at ss read 12 for 162.5 ps and the second 32.

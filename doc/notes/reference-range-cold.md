@@ -11,7 +11,8 @@ bench at ff_1v98_85 with vdd = 1.98 and temp = -40, outside CI.
 ## 2 Cause
 
 A probe deck outside the project, with the tref_delay bench's stimulus at codes 0 and 15, split
-the delay at code 0 into the parts below, each taken as the lead path's time less the lag path's.
+the delay at code 0 into the parts below, each the time of the path to LEAD less that of the path
+to LAG.
 
 | Part | ff, 1.98 V, -40 C | ff, 1.98 V, 85 C | tt_1v80_25 | ss, 1.62 V, -40 C | ss, 1.62 V, 85 C |
 |------|------|------|------|------|------|
@@ -36,12 +37,32 @@ ramp, so code 15 gives 1.4 to 1.8 times the delay of code 0 while the delay at o
 | Attempt | Change | Code 0, ff 1.98 V -40 C | Code 15, ff 1.98 V -40 C | Code 0, ss 1.62 V 85 C |
 |---------|--------|------|------|------|
 | 1 | switch gates driven by a NAND and two inverters (6 um NMOS last), detector with a 2 um NMOS and a 0.5 um PMOS | 69.0 | 106.1 | 126.2 |
+| 2 | attempt 1, with the sink switch's gate driven one stage ahead of the ramp switch's | 17.5 | 38.6 | 33.7 |
+| 3 | attempt 2, with the ramp capacitor and the trim units 4.4 times larger in area | 40.0 | 189.0 | 87.5 |
 
 Attempt 1 narrowed the spread at code 0 from 71 to 57 ps but left its ratio at 1.8 and moved the
-whole range down, so code 15 at the fast and cold end fell further below 160 ps. It was not kept.
+whole range down, so code 15 at the fast and cold end fell further below 160 ps. In attempt 2 the
+current source charges its own node for one gate delay and that charge then jumps onto the ramp,
+so the late start nearly vanished (11 to 15 ps) and the spread at code 0 fell to 16 ps, but the
+delay fell with it and the ratio of the slowest case to the fastest stayed at 1.9, the ratio of the
+ramp slopes (47.2 and 23.9 V/ns). At ss with 1.62 V and 85 C the probe gave no usable figure at code
+15. Attempt 3 scaled the capacitors up to bring 160 ps back into the range at the fast and cold end,
+where the range then ran from 40.0 to 189.0 ps, but its steps were about 10 ps there and 11 ps at
+tt_1v80_25 (59.8 to 225.1 ps), against 4.6 ps at tt today, and the ratio of the slowest case to the
+fastest at code 0 grew to 2.2. At ss with 1.62 V and 85 C the probe again gave no usable figure at
+code 15. None of the three attempts was kept. All were run with the probe deck at ff with 1.98 V
+and -40 C, tt_1v80_25 and ss with 1.62 V and 85 C only.
+
+The kit's corners pair the slow transistors with high resistors and capacitors and the fast ones
+with low, and res_high_po alone moves by 12.5 % each way, so a delay that follows R times C still
+spreads over the corners by more than the resistor's 1.29, and the trim must cover that ratio on top
+of what the transistors add.
 
 ## 4 Fix
 
-Not found yet. The ramp must start at the switch edge in the same way as the lag path's, and stay
-linear up to the detector's threshold at 1.62 V, before the choice of ramp current can make the
-delay follow R times C.
+Not found after three attempts. With 16 binary steps, a ratio of 1.8 between the slowest and the
+fastest delay at one code already needs steps of about 8.5 ps where code 0 lies near 160 ps. The
+cell needs a ramp that starts at the switch edge as the lag path does and stays linear up to the
+detector's threshold at 1.62 V, and a current whose spread over the corners, with R and C paired as
+the kit pairs them, is far smaller than today's, before its delay can be trimmed to 160 ps in steps
+the absolute error allows.
