@@ -44,6 +44,8 @@ every corner are within 1 LSB after a fitted line. These conditions still fail:
 - Fast transistors at 1.98 V and -40 C: no reference trim code reaches 160 ps.
 - The power-down current, the active power and the fold linearity at ff_1v98_85 are over their
   limits, and the real-number model is not built.
+- With a kit mismatch sample the transistor circuit gives wrong codes, because the offset between
+  the main and replica comparator paths is not cancelled and lies far outside the trim range.
 
 Nothing is drawn yet. Every unmet row is listed in signoff/pending, and the design failures are
 described under doc/notes/.
@@ -62,7 +64,7 @@ drawn yet, so every transistor figure comes from the schematic with estimated wi
 | absolute_error | at most 1 LSB | 1 (tt), 2 (ss, not met), 1 (ff) LSB | all | schematic | agree |
 | cold_absolute_error | at most 1 LSB | 1 LSB | tt at 1.62 V, -40 C | schematic | cold, 4 intervals |
 | cold_conversion_time | at most 50 ns | 39.48 ns | tt at 1.62 V, -40 C | schematic | cold |
-| conversion_time | at most 50 ns | 35.49 (tt), 43.49 (ss), 27.49 (ff) ns | all | schematic, not extracted | agree |
+| conversion_time | at most 50 ns | 35.49 (tt), 43.49 (ss, over the 15 of 16 conversions whose code was valid), 27.49 (ff) ns | all | schematic, not extracted | agree |
 | time_amp_gain | 1.98 to 2.02 | 1.9920 at code 8 (tt), 1.9807 at code 8 (ss), 2.0031 at code 6 (ff) | all | schematic | time_amp |
 | fold_linearity | at most 0.5 ps | 0.348 (tt), 0.177 (ss), 0.535 (ff, not met) ps | all | schematic | time_amp |
 | out_of_range | 0 wrong codes | 0 at every corner | all | schematic | agree |
@@ -96,6 +98,9 @@ Other figures of the same run are given below.
 | C - R of pair A less pair B at 80 ps | -0.03 (tt), -0.23 (ss), 0.05 (ff) ps | time_amp |
 | Longest strobe-to-strobe cycle | 7.288 (tt), 10.583 (ss), 5.365 (ff) ns | agree |
 | Longest strobe-to-strobe cycle | 4.220 ns (tt) | transfer |
+
+Each code holds only at the supply and temperature where it was found, so the codes must be found
+again whenever the operating temperature or supply changes.
 
 In the same run's traces an in-range cycle took at most 4.2 ns at tt (transfer) and about 5.9 ns at
 ss (agree). The longest cycles in the agree runs belong to the out-of-range inputs, whose fuller
