@@ -202,7 +202,7 @@ findings, what the circuits and logic now do, and the run that covers each.
 4 Findings from the whole circuit
 ---------------------------------
 
-The table gives the finding that whole-circuit runs outside the three corners made.
+The table gives the findings that runs outside the three corners made.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +219,8 @@ The table gives the finding that whole-circuit runs outside the three corners ma
        no code was valid.
      - The loop is self-timed, each strobe toggling the pair while run is high.
      - cold_absolute_error and cold_conversion_time.
+   * - WC2
+     - blocks
+     - At ff with 1.98 V and -40 C no reference trim code reaches 160 ps (129.66 ps at code 15).
+     - None found after three attempts, because the trim step spreads 2.5 times over the corners.
+     - reference_range_fast_cold, pending.

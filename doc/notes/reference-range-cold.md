@@ -58,11 +58,30 @@ with low, and res_high_po alone moves by 12.5 % each way, so a delay that follow
 spreads over the corners by more than the resistor's 1.29, and the trim must cover that ratio on top
 of what the transistors add.
 
-## 4 Fix
+## 4 Limit of the trim
 
-Not found after three attempts. With 16 binary steps, a ratio of 1.8 between the slowest and the
-fastest delay at one code already needs steps of about 8.5 ps where code 0 lies near 160 ps. The
-cell needs a ramp that starts at the switch edge as the lag path does and stays linear up to the
-detector's threshold at 1.62 V, and a current whose spread over the corners, with R and C paired as
-the kit pairs them, is far smaller than today's, before its delay can be trimmed to 160 ps in steps
-the absolute error allows.
+The reference search's own runs in the core show the same spread as a change of the trim step.
+Between codes 14 and 15 at ff_1v98_85 the effective reference rose by 3.09 ps, between 9 and 10 at
+tt_1v80_25 by 4.59 ps, and between 3 and 4 at ss_1v62_m40 by 7.78 ps (trims.txt of the agree
+bench, CI run of a1c94be), a ratio of 2.5 between the slow and fast corners. The kit's MIM model
+adds 0.055, 0.15 or 0.245 um to each side of a plate at low, typical and high capacitance, on top
+of the area term of 1.78, 2.00 or 2.23 fF/um2. An AC run of the model outside the project gave
+1.98, 2.65 and 3.46 fF for the 1 by 1 um trim unit, a ratio of 1.75, and 7.52, 9.25 and
+11.24 fF for the 2 by 2 um ramp capacitor, 1.50. A large plate still spreads by the area term's
+1.25, and the ramp current and threshold add the other factor of about 1.44 seen in the steps.
+
+With a binary trim the step at the slow end is the step at the fast end times that ratio. If the
+fast and cold case starts near 87 ps at code 0 and must reach 160 ps by code 15, its step must be
+at least 4.9 ps, so the slow corner's step comes to 12 ps with today's units and about 8.8 ps with
+plates large enough to lose the edge term. A step of 8.8 ps leaves the reference up to 4.4 ps, or
+2.75 %, from 160 ps, which at the top of the range is 1.8 LSB and alone exceeds the 1 LSB of the
+absolute_error row. The cell can therefore reach the range only with a 4-bit trim whose steps
+break the transfer rows, unless the delay per unit capacitance itself spreads far less over the corners.
+
+## 5 Fix
+
+Not found after three attempts. The cell needs a ramp that starts at the switch edge as the lag
+path does and stays linear up to the detector's threshold at 1.62 V, and a delay per unit
+capacitance whose spread over the corners, with R and C paired as the kit pairs them, is far
+smaller than today's, before its delay can be trimmed to 160 ps in steps that the absolute error
+allows.
