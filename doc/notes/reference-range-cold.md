@@ -76,7 +76,7 @@ at least 4.9 ps, so the slow corner's step comes to 12 ps with today's units and
 plates large enough to lose the edge term. A step of 8.8 ps leaves the reference up to 4.4 ps, or
 2.75 %, from 160 ps, which at the top of the range is 1.8 LSB and alone exceeds the 1 LSB of the
 absolute_error row. The cell can therefore reach the range only with a 4-bit trim whose steps
-break the transfer rows, unless the delay per unit capacitance itself spreads far less over the corners.
+break the transfer rows.
 
 ## 5 Fix
 
