@@ -1,4 +1,4 @@
-bias_ref start-up from power-down release and from a supply ramp
+bias_ref start-up from power-down release and from a supply ramp, and the comparator tails it feeds
 
 *-------------------------------------------------------------------
 * supplies and power-down drive
@@ -22,8 +22,11 @@ X2    vddp 0 0  ta2 cm2 cr2 dl2 ar2 vrst2 vthm2 vthr2 bias_ref
 * next-stage diodes
 VM1   ta1 ta1m 0
 XL1   ta1m ta1m 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL2   cm1 cm1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL3   cr1 cr1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* the two comparators on their bias outputs, input above the threshold so the outputs rest low
+VIN1  vin1 0 0.9
+XCM1  vdda 0 pd 0 cm1 vthm1 vin1 cmo1 comparator
+XCR1  vdda 0 pd 0 cr1 vthr1 vin1 cro1 comparator
 XL4   dl1 dl1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL5   ar1 ar1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VM2   ta2 ta2m 0
@@ -36,6 +39,7 @@ XL10  ar2 ar2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 .control
 set num_threads=1
 save i(VM1) i(VM2) v(vrst1) v(vthm1) i(VDDA)
+save @m.xcm1.xm6.msky130_fd_pr__pfet_01v8[id] @m.xcr1.xm6.msky130_fd_pr__pfet_01v8[id]
 tran 0.2n 700n
 
 * settled values
@@ -48,6 +52,7 @@ meas tran ioff avg i(VDDA) from=650n to=700n
 * waveforms for the start-up figures
 set wr_singlescale
 wrdata bias_startup.txt i(VM1) i(VM2)
+wrdata comparator_tails.txt @m.xcm1.xm6.msky130_fd_pr__pfet_01v8[id] @m.xcr1.xm6.msky130_fd_pr__pfet_01v8[id]
 
 let current_ua = abs(ifinal1) * 1e6
 let vrst_v = vrst

@@ -13,15 +13,19 @@ XI1   pd    pdb   vdda  vssa cmp_inv wn=0.42 wp=0.42
 *-------------------------------------------------------------------
 XM1   ib    ib    vssa  vssa sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA at gm/ID 9.5
 XM2   ib    pd    vssa  vssa sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ gate to rail in pd
-XM3   pb    ib    vssa  vssa sky130_fd_pr__nfet_01v8     W=0.5  L=1    ad=0.145 as=0.145 pd=1.58  ps=1.58   $ a quarter of ib feeds the PMOS diode
-XM4   pb    pb    vdda  vdda sky130_fd_pr__pfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 2.5 uA at gm/ID 10
+XM3a  pb    ib    vssa  vssa sky130_fd_pr__nfet_01v8     W=0.5  L=1    ad=0.145 as=0.145 pd=1.58  ps=1.58   $ three quarters of ib pull pb down from vdda after pd, the tail within 2 % by 80 ns at ss_1v62_m40
+XM3b  pb    ib    vssa  vssa sky130_fd_pr__nfet_01v8     W=0.5  L=1    ad=0.145 as=0.145 pd=1.58  ps=1.58   $ copies of one narrow leg, so the ratio to ib holds at every corner
+XM3c  pb    ib    vssa  vssa sky130_fd_pr__nfet_01v8     W=0.5  L=1    ad=0.145 as=0.145 pd=1.58  ps=1.58
+XM4a  pb    pb    vdda  vdda sky130_fd_pr__pfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 2.3 uA each at gm/ID 10
+XM4b  pb    pb    vdda  vdda sky130_fd_pr__pfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one diode per leg keeps the density, and so the tail, as with one leg
+XM4c  pb    pb    vdda  vdda sky130_fd_pr__pfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XM5   pb    pdb   vdda  vdda sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ tail off in pd
 XC1   pb    vdda  sky130_fd_pr__cap_mim_m3_1 W=8 L=8                                                          $ holds pb against the tail's drain swing
 
 *-------------------------------------------------------------------
 * input pair, mirror load
 *-------------------------------------------------------------------
-XM6   tail  pb    vdda  vdda sky130_fd_pr__pfet_01v8     W=20   L=0.5  ad=2.9   as=5.8   pd=20.58 ps=21.16  $ 20 times the narrow diode, 21 uA at tt
+XM6   tail  pb    vdda  vdda sky130_fd_pr__pfet_01v8     W=20   L=0.5  ad=2.9   as=5.8   pd=20.58 ps=21.16  $ 20 times one narrow diode, 21 uA at tt
 XM7   n2    vin   tail  vdda sky130_fd_pr__pfet_01v8_lvt W=4    L=0.35 ad=0.58  as=1.16  pd=4.58  ps=5.16   $ lvt for the ss headroom, 5 fF at the input
 XM8   m1    vth   tail  vdda sky130_fd_pr__pfet_01v8_lvt W=4    L=0.35 ad=0.58  as=1.16  pd=4.58  ps=5.16
 XM9   m1    m1    vssa  vssa sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ short and narrow keeps the mirror pole fast

@@ -202,7 +202,7 @@ findings, what the circuits and logic now do, and the run that covers each.
 4 Findings from the whole circuit
 ---------------------------------
 
-The table gives the findings that runs outside the three corners made.
+The table gives the findings of whole-circuit runs and of runs outside the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +224,9 @@ The table gives the findings that runs outside the three corners made.
      - At ff with 1.98 V and -40 C no reference trim code reaches 160 ps (129.66 ps at code 15).
      - None found after three attempts, because the trim step spreads 2.5 times over the corners.
      - reference_range_fast_cold, pending.
+   * - WC3
+     - blocks
+     - At ss_1v62_m40 the first conversion after READY gave a wrong code: the comparator tails,
+       fed by a quarter of ib, were still off.
+     - Three quarter-ib legs and diodes bias each tail.
+     - comparator_wake, wakeup_first_code, wakeup_first_conversion.

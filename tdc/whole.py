@@ -179,6 +179,7 @@ def simulate(run, env):
     run.results["events"] = conversions(time, signals, env["vdd"])
     run.results["cycle_ns"] = read_cycle(time, signals, env["vdd"])
     run.results["stops"] = crossings(time, signals["v(stop)"], env["vdd"] / 2)
+    run.results["ready"] = crossings(time, signals["v(ready)"], env["vdd"] / 2)
     found = runner.figures(output)
     for key in ("supply_a", "supply_d"):
         if key not in found:
@@ -318,7 +319,11 @@ def bench_power_down(env):
 
 
 WAKE_INTERVAL_PS = 162.5
-# At ss_1v62_m40 the first conversion after wake-up gave DONE 56 ns after STOP and READY 8 ns later.
+# PD falls at 5 ns and the clock rises at 2 ns and every 4 ns after, so the wake count of 28
+# periods brings READY at about 126.5 ns; the first START comes 2 ns after it.
+WAKE_FIRST_NS = 128.5
+WAKE_READY_GAP_NS = (1.5, 2.5)     # READY to START that the bench accepts as "2 ns after READY"
+# 80 ns leaves room for a first conversion that runs past 50 ns and still has its code read.
 WAKE_GAP_NS = 80.0
 
 
@@ -326,12 +331,23 @@ def bench_wakeup(env):
     """Conversions from READY on; the first whose code is valid ends the wake-up."""
     gain_code, tref_code, _ = trims.search(env)
     events = [Event(WAKE_INTERVAL_PS) for _ in range(2)]
-    run = Run("wakeup", events, gain_code, tref_code, first_ns=130.0, gaps_ns=(WAKE_GAP_NS,), tail_ns=0.0,
-              measure_from_ns=130.0)
+    run = Run("wakeup", events, gain_code, tref_code, first_ns=WAKE_FIRST_NS, gaps_ns=(WAKE_GAP_NS,), tail_ns=0.0,
+              measure_from_ns=WAKE_FIRST_NS)
     simulate(run, env)
     done = run.results["events"]
     if len(done) < 2:
         raise RuntimeError("fewer than two conversions after wake-up")
+    ready = [t for t in run.results["ready"] if t > run.pd_release_ns * 1e-9]
+    if not ready:
+        raise RuntimeError("READY never rose after PD release")
+    gap = WAKE_FIRST_NS - ready[0] * 1e9
+    print(f"ready_to_start_ns = {gap:.2f}")
+    if not WAKE_READY_GAP_NS[0] <= gap <= WAKE_READY_GAP_NS[1]:
+        raise RuntimeError(f"START came {gap:.2f} ns after READY, not 2 ns")
+    codes, latencies = match_codes(run)
+    print(f"first_code = {codes[0]}")
+    print(f"first_error_lsb = {abs(codes[0] - measure.expected_code(WAKE_INTERVAL_PS))}")
+    print(f"first_conversion_ns = {latencies[0]:.2f}")
     wake = measure.first_correct(done, WAKE_INTERVAL_PS, run.pd_release_ns * 1e-9)
     print(f"wakeup_ns = {wake * 1e9:.2f}")
     print(f"settled_code = {done[-1][1]}")

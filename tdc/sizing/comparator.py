@@ -6,7 +6,11 @@ from math import sqrt
 from tdc.sizing import fet, snap
 
 REFERENCE_CURRENT = 10e-6
-DIODE_SHARE = 0.25
+DIODE_SHARE = 0.25      # of ib per leg
+# Three legs pull pb down from vdda after power-down three times as fast as one, so that the
+# tails are within 2 % of their current before READY at ss_1v62_m40 with mismatch; copies of one
+# leg keep the ratio to ib, and so the tail, at every corner.
+DIODE_LEGS = 3
 TAIL_CURRENT = 21e-6
 MIN_WIDTH = 0.42
 MIN_LENGTH = 0.15
@@ -25,10 +29,11 @@ def sizes(tables):
     # bias diode and the PMOS diode it feeds
     diode = snap(REFERENCE_CURRENT / tables.current_density("nfet_01v8", gm_id=9.5, length=1.0), 1.0)
     result["XM1"] = fet(diode, 1.0)
-    result["XM3"] = fet(diode * DIODE_SHARE, 1.0)
     pdiode_current = REFERENCE_CURRENT * DIODE_SHARE
     pdiode = snap(pdiode_current / tables.current_density("pfet_01v8", gm_id=10.0, length=0.5), 0.5)
-    result["XM4"] = fet(pdiode, 0.5)
+    for leg in "abc"[:DIODE_LEGS]:
+        result[f"XM3{leg}"] = fet(diode * DIODE_SHARE, 1.0)
+        result[f"XM4{leg}"] = fet(pdiode, 0.5)
     side = snap(sqrt(PB_CAPACITANCE / tables.mim_density), 1.0)
     result["XC1"] = fet(side, side)
 

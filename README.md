@@ -39,11 +39,10 @@ one common end for both, so the fold sits at the arbiter's decision, and the loo
 strobe to strobe. The 32-interval transfer at the typical corner and the 16-interval transfer at
 every corner are within 1 LSB after a fitted line. These conditions still fail:
 
-- ss_1v62_m40: codes lie up to 2 LSB from T / 5 ps, a second START changes one code, and the first
-  conversion after wake-up gives a wrong code.
+- ss_1v62_m40: codes lie up to 2 LSB from T / 5 ps, and a second START changes one code.
 - Fast transistors at 1.98 V and -40 C: no reference trim code reaches 160 ps.
-- The power-down current, the active power and the fold linearity at ff_1v98_85 are over their
-  limits, and the real-number model is not built.
+- The power-down current and the active power are over their limits, and the real-number model
+  is not built.
 - With a kit mismatch sample the transistor circuit gives wrong codes, because the offset between
   the main and replica comparator paths is not cancelled and lies far outside the trim range.
 
@@ -66,13 +65,16 @@ drawn yet, so every transistor figure comes from the schematic with estimated wi
 | cold_conversion_time | at most 50 ns | 39.48 ns | tt at 1.62 V, -40 C | schematic | cold |
 | conversion_time | at most 50 ns | 35.49 (tt), 43.49 (ss, over the 15 of 16 conversions whose code was valid), 27.49 (ff) ns | all | schematic, not extracted | agree |
 | time_amp_gain | 1.98 to 2.02 | 1.9920 at code 8 (tt), 1.9807 at code 8 (ss), 2.0031 at code 6 (ff) | all | schematic | time_amp |
-| fold_linearity | at most 0.5 ps | 0.348 (tt), 0.177 (ss), 0.535 (ff, not met) ps | all | schematic | time_amp |
+| fold_linearity | at most 0.5 ps | 0.32 (tt), 0.167 (ss), 0.491 (ff) ps | all | schematic | time_amp, `signoff sim` before the CI run |
 | out_of_range | 0 wrong codes | 0 at every corner | all | schematic | agree |
 | second_edge | 0 changed codes | 0 (tt), 1 (ss, not met), 0 (ff) | all | schematic | agree |
 | reference_range_fast_cold | at least 160 ps | 129.66 ps at code 15, not met | ff at 1.98 V, -40 C | schematic | tref_delay |
 | arbiter_offset_sigma | at most 1 ps | 0.4205 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
 | bias_startup | at most 100 ns | 59.9 (tt), 77.5 (ss), 50.5 (ff) ns | all | schematic | bias |
-| wakeup_time | at most 200 ns | 157.5 (tt), 249.5 (ss, not met), 153.5 (ff) ns | all | schematic | wakeup |
+| comparator_wake | at most 100 ns | 66.2 (tt), 79.8 (ss), 54.7 (ff) ns | all | schematic | bias, `signoff sim` before the CI run |
+| wakeup_time | at most 200 ns | 157.5 (tt), 169.51 (ss), 153.5 (ff) ns | all | schematic | wakeup, `signoff sim` before the CI run |
+| wakeup_first_code | at most 1 LSB | 0 (tt), 1 (ss), 0 (ff) LSB | all | schematic | wakeup, `signoff sim` before the CI run |
+| wakeup_first_conversion | at most 50 ns | 33.84 (tt), 45.84 (ss), 29.84 (ff) ns | all | schematic | wakeup, `signoff sim` before the CI run |
 | power_down_current | at most 1 uA | 12.06 uA, not met | ff_1v98_85 | schematic | power_down |
 | active_power | at most 1.5 mW | 1.614 mW, not met | tt_1v80_25 | schematic, RTL sequencer | power |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL in Icarus | logic |

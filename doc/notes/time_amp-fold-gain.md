@@ -102,3 +102,18 @@ Both rows are from `signoff sim signoff/tdc.toml time_amp --corner tt_1v80_25`. 
 now meets its 0.5 ps at tt, and the worst deviation from the line fitted over 0 to 160 ps fell
 from 3.0 to 0.96 ps. The price is a replica crossing about 140 ps later, which the loop's bit
 slack at tt must carry. The figures at ss_1v62_m40 and ff_1v98_85 are those of the CI run.
+
+## 6 After the comparator's wake-up repair
+
+The comparator's tail bias is now fed by three quarter-ib legs with their diodes instead of one
+(doc/notes/wakeup-first-conversion-ss.md). The tail current is unchanged, but pb is held three
+times as stiffly against the tail's swing, and `signoff sim signoff/tdc.toml time_amp` then gave:
+
+| Corner | Trim code | Gain | fold_linearity_ps | linearity_ps | replica_crossing_ps |
+|---|---|---|---|---|---|
+| tt_1v80_25 | 8 | 1.992 | 0.32 | 0.695 | 1767.8 |
+| ss_1v62_m40 | 8 | 1.9806 | 0.167 | 0.339 | 2562.6 |
+| ff_1v98_85 | 6 | 2.0031 | 0.491 | 1.552 | 1386.7 |
+
+The fold linearity meets its 0.5 ps at every corner, with 9 fs to spare at ff_1v98_85. Why the
+stiffer tail bias moves the bend at ff was not analysed.
