@@ -40,7 +40,9 @@ strobe to strobe. The 32-interval transfer at the typical corner and the 16-inte
 every corner are within 1 LSB after a fitted line. These conditions still fail:
 
 - ss_1v62_m40: codes lie up to 2 LSB from T / 5 ps, and a second START changes one code.
-- Fast transistors at 1.98 V and -40 C: no reference trim code reaches 160 ps.
+- Fast transistors at 1.98 V and -40 C: no reference trim code reaches 160 ps. With the kit's
+  passives crossed against its transistors (ss with low R and C, ff with high R and C), no
+  reference trim code gives 160 ps.
 - The power-down current and the active power are over their limits, and the real-number model
   is not built.
 - With a kit mismatch sample the transistor circuit gives wrong codes, because the offset between
