@@ -15,26 +15,28 @@ FINAL_FROM = 500e-9
 RECORD_END = 590e-9
 
 
-def startup(path):
+def currents(path, what):
+    """Time and the two currents of a trace, up to the end of the record."""
     data = numpy.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 3:
-        raise ValueError(f"{path} does not hold time and two currents")
-    time = data[:, 0]
-    keep = time <= RECORD_END
-    released = settle_time(time[keep], numpy.abs(data[keep, 1]), PD_RELEASE, final_from=FINAL_FROM)
-    ramped = settle_time(time[keep], numpy.abs(data[keep, 2]), RAMP_END, final_from=FINAL_FROM)
-    return released * 1e9, ramped * 1e9
+        raise ValueError(f"{path} does not hold time and {what}")
+    keep = data[:, 0] <= RECORD_END
+    return data[keep, 0], numpy.abs(data[keep, 1:3])
+
+
+def settle_ns(time, current, start):
+    return settle_time(time, current, start, final_from=FINAL_FROM) * 1e9
+
+
+def startup(path):
+    time, current = currents(path, "two currents")
+    return settle_ns(time, current[:, 0], PD_RELEASE), settle_ns(time, current[:, 1], RAMP_END)
 
 
 def tails(path):
     """Power-down release to both comparator tails within 2 % of their settled current."""
-    data = numpy.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 3:
-        raise ValueError(f"{path} does not hold time and two tail currents")
-    time = data[:, 0]
-    keep = time <= RECORD_END
-    return max(settle_time(time[keep], numpy.abs(data[keep, column]), PD_RELEASE, final_from=FINAL_FROM)
-               for column in (1, 2)) * 1e9
+    time, current = currents(path, "two tail currents")
+    return max(settle_ns(time, current[:, column], PD_RELEASE) for column in (0, 1))
 
 
 def main():
