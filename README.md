@@ -37,9 +37,9 @@ Every analog block exists on transistors, and the whole circuit converts with th
 in ngspice (the RTL in d_cosim). The time amplifier integrates each edge on its own capacitor, with
 one common end for both, so the fold sits at the arbiter's decision, and the loop times itself from
 strobe to strobe. The 32-interval transfer at the typical corner and the 16-interval transfer at
-every corner are within 1 LSB after a fitted line. These conditions still fail:
+tt_1v80_25 and ff_1v98_85 are within 1 LSB after a fitted line. These conditions still fail:
 
-- ss_1v62_m40: codes lie up to 2 LSB from T / 5 ps, and a second START changes one code.
+- ss_1v62_m40: codes lie up to 2 LSB from T / 5 ps, and 1.093 LSB from a fitted line.
 - Fast transistors at 1.98 V and -40 C: no reference trim code reaches 160 ps. With the kit's
   passives crossed against its transistors (ss with low R and C, ff with high R and C), no
   reference trim code gives 160 ps.
@@ -54,37 +54,37 @@ described under doc/notes/.
 ## 2 Results
 
 The table gives each row with the run that made its figure. Unless a row says otherwise, the
-figures come from one run of `.ci/run` on a clean clone of commit a1c94be with 8 cores. No block is
+figures come from one run of `.ci/run` on a clean clone of commit 504d3c5 with 8 cores. No block is
 drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |-----|-------|--------|--------|--------|-----|
-| transfer_typical | at most 1 LSB | 0.869 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
+| transfer_typical | at most 1 LSB | 0.812 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
 | absolute_error_typical | at most 1 LSB | 1 LSB | tt_1v80_25 | schematic | transfer |
-| transfer_corners | at most 1 LSB | 0.585 (tt), 0.981 (ss), 0.607 (ff) LSB | all | schematic | agree, 16 intervals |
+| transfer_corners | at most 1 LSB | 0.585 (tt), 1.093 (ss, not met), 0.607 (ff) LSB | all | schematic | agree, 16 intervals |
 | absolute_error | at most 1 LSB | 1 (tt), 2 (ss, not met), 1 (ff) LSB | all | schematic | agree |
 | cold_absolute_error | at most 1 LSB | 1 LSB | tt at 1.62 V, -40 C | schematic | cold, 4 intervals |
 | cold_conversion_time | at most 50 ns | 39.48 ns | tt at 1.62 V, -40 C | schematic | cold |
 | conversion_time | at most 50 ns | 35.49 (tt), 43.49 (ss, over the 15 of 16 conversions whose code was valid), 27.49 (ff) ns | all | schematic, not extracted | agree |
-| time_amp_gain | 1.98 to 2.02 | 1.9920 at code 8 (tt), 1.9807 at code 8 (ss), 2.0031 at code 6 (ff) | all | schematic | time_amp |
-| fold_linearity | at most 0.5 ps | 0.32 (tt), 0.167 (ss), 0.491 (ff) ps | all | schematic | time_amp, `signoff sim` before the CI run |
+| time_amp_gain | 1.98 to 2.02 | 1.992 at code 8 (tt), 1.9806 at code 8 (ss), 2.0031 at code 6 (ff) | all | schematic | time_amp |
+| fold_linearity | at most 0.5 ps | 0.32 (tt), 0.167 (ss), 0.491 (ff) ps | all | schematic | time_amp |
 | out_of_range | 0 wrong codes | 0 at every corner | all | schematic | agree |
-| second_edge | 0 changed codes | 0 (tt), 1 (ss, not met), 0 (ff) | all | schematic | agree |
+| second_edge | 0 changed codes | 0 at every corner | all | schematic | agree |
 | reference_range_fast_cold | at least 160 ps | 129.66 ps at code 15, not met | ff at 1.98 V, -40 C | schematic | tref_delay |
 | arbiter_offset_sigma | at most 1 ps | 0.4205 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
-| bias_startup | at most 100 ns | 59.9 (tt), 77.5 (ss), 50.5 (ff) ns | all | schematic | bias |
-| comparator_wake | at most 100 ns | 66.2 (tt), 79.8 (ss), 54.7 (ff) ns | all | schematic | bias, `signoff sim` before the CI run |
-| wakeup_time | at most 200 ns | 157.5 (tt), 169.51 (ss), 153.5 (ff) ns | all | schematic | wakeup, `signoff sim` before the CI run |
-| wakeup_first_code | at most 1 LSB | 0 (tt), 1 (ss), 0 (ff) LSB | all | schematic | wakeup, `signoff sim` before the CI run |
-| wakeup_first_conversion | at most 50 ns | 33.84 (tt), 45.84 (ss), 29.84 (ff) ns | all | schematic | wakeup, `signoff sim` before the CI run |
+| bias_startup | at most 100 ns | 60.8 (tt), 77.5 (ss), 50.5 (ff) ns | all | schematic | bias |
+| comparator_wake | at most 100 ns | 66.2 (tt), 79.8 (ss), 54.7 (ff) ns | all | schematic | bias |
+| wakeup_time | at most 200 ns | 157.5 (tt), 169.51 (ss), 153.5 (ff) ns | all | schematic | wakeup, `signoff sim` of e568f4d's circuit (in the CI run ff timed out) |
+| wakeup_first_code | at most 1 LSB | 0 (tt), 1 (ss), 0 (ff) LSB | all | schematic | wakeup, as above |
+| wakeup_first_conversion | at most 50 ns | 33.84 (tt), 45.84 (ss), 29.84 (ff) ns | all | schematic | wakeup, as above |
 | power_down_current | at most 1 uA | 12.06 uA, not met | ff_1v98_85 | schematic | power_down |
-| active_power | at most 1.5 mW | 1.614 mW, not met | tt_1v80_25 | schematic, RTL sequencer | power |
+| active_power | at most 1.5 mW | 1.630 mW, not met | tt_1v80_25 | schematic, RTL sequencer | power |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL in Icarus | logic |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | 0.025 ns, 0.049 ns | slow and fast Liberty | routed sequencer | flow |
 | logic_route_violations | 0 | 0 | none | routed sequencer | flow |
 | model_agreement, dnl, inl | | not built | | model | |
 
-The active power holds the analog supply (894.2 uA) and the kit buffers of the top level (2.4 uA).
+The active power holds the analog supply (903.3 uA) and the kit buffers of the top level (2.4 uA).
 The sequencer runs as RTL in that bench, so its own share is not in the figure. The stretch row
 rate_20msps gave a 44 ns period at tt and ff and no figure at ss, where the conversions 50 ns apart
 were already wrong.
@@ -95,11 +95,11 @@ Other figures of the same run are given below.
 |--------|-------|-----|
 | Gain trim code chosen by the search | 8 (tt), 8 (ss), 6 (ff); 6 at tt with 1.62 V and -40 C | agree and cold, trims.txt |
 | Reference trim code chosen by the search | 9 (tt), 3 (ss), 15 (ff); 9 at tt with 1.62 V and -40 C | agree and cold, trims.txt |
-| Effective reference at codes 9 and 10 | 158.80 and 163.39 ps (tt) | transfer, trims.txt |
-| Worst deviation from the gain fitted over 0 to 160 ps | 0.698 (tt), 0.345 (ss), 1.557 (ff) ps | time_amp |
+| Effective reference at codes 9 and 10 | 158.79 and 163.38 ps (tt) | transfer, trims.txt |
+| Worst deviation from the gain fitted over 0 to 160 ps | 0.695 (tt), 0.339 (ss), 1.552 (ff) ps | time_amp |
 | Replica crossing after the discharge start | 1768 (tt), 2563 (ss), 1387 (ff) ps | time_amp |
 | Reset level and comparator threshold | 0.5886 and 0.6032 V (tt), 0.5949 and 0.5994 V (ss), 0.5949 and 0.6089 V (ff) | time_amp |
-| C - R of pair A less pair B at 80 ps | -0.03 (tt), -0.23 (ss), 0.05 (ff) ps | time_amp |
+| C - R of pair A less pair B at 80 ps | -0.02 (tt), -0.22 (ss), 0.06 (ff) ps | time_amp |
 | Longest strobe-to-strobe cycle | 7.288 (tt), 10.583 (ss), 5.365 (ff) ns | agree |
 | Longest strobe-to-strobe cycle | 4.220 ns (tt) | transfer |
 
@@ -108,8 +108,13 @@ again whenever the operating temperature or supply changes.
 
 In the same run's traces an in-range cycle took at most 4.2 ns at tt (transfer) and about 5.9 ns at
 ss (agree). The longest cycles in the agree runs belong to the out-of-range inputs, whose fuller
-capacitors take longer to discharge. The job took 67.0 minutes on 8 cores and 457.8 minutes of
-CPU, over the 45 minutes and 150 CPU minutes aimed at. doc/cpu_times.md gives each bench's share,
+capacitors take longer to discharge. The job took 131.5 minutes on 8 cores and 885.2 minutes of
+CPU, over the 45 minutes and 150 CPU minutes aimed at; on that day the machine ran the time_amp
+gain search in 320 s of CPU with the previous comparator and 337 s with the new one, against 127 to
+133 s in the run of a1c94be. The run ended SIGNOFF FAIL: the wakeup bench at ff_1v98_85 had not
+finished within its 40-minute time-out, so its rows have no CI figure, and transfer_corners at
+ss_1v62_m40 was not yet on the pending list. After it the time-out was raised to the 110 minutes
+of the other whole-circuit benches and the row was listed; no whole run was made after that. doc/cpu_times.md gives each bench's share,
 and doc/notes/ci-time.md the attempts at that budget.
 
 ## 3 Set-up

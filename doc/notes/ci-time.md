@@ -17,6 +17,7 @@ of `.ci/run` on a clean clone with 8 cores and an empty HOME.
 | after 3 | 3fad937 | self-timed loop, 60 ns between conversions, cold bench added | 73.9 min | 496.5 min |
 | after 3 | a1c94be | 90 ns after each out-of-range input, 80 ns in wakeup, reference row added | 67.0 min | 457.8 min |
 | after 3 | f50242f | the same benches, documents only | 75.4 min | 491.0 min |
+| after 3 | 504d3c5 | comparators in the bias bench; the machine about 2.4 times slower that day (gain search 320 s against 127 s) | 131.5 min | 885.2 min |
 
 ## 2 Cause
 

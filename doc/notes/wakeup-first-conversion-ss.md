@@ -76,3 +76,15 @@ conversion before 400 ns showed every bias node within 20 mV of its later level 
 except the time amplifier's switch-gate levels vbnm and vbnr, still falling from their start-kick
 overshoot: 46 to 98 mV high with ss transistors at 85 C or at 1.98 V, and 24 mV with tt
 transistors at 1.98 V and 85 C. The smoke runs above give the first code at those crossings.
+
+## 4 In the CI run of 504d3c5
+
+`.ci/run` on a clean clone of 504d3c5 gave comparator_wake 66.2, 79.8 and 54.7 ns at tt_1v80_25,
+ss_1v62_m40 and ff_1v98_85, fold_linearity 0.32, 0.167 and 0.491 ps, second_edge 0 at every
+corner, conversion_time 43.49 ns at ss_1v62_m40 and active power 1.630 mW (1.614 before). The
+wakeup bench gave no figure at ff_1v98_85, where it passed its 40-minute time-out on a machine that
+ran about 2.4 times slower than in the run of a1c94be; the figures of section 3 are from `signoff
+sim`. transfer_corners at ss_1v62_m40 moved from 0.981 to 1.093 LSB with the same trim codes (gain
+8, reference 3): 232.5 ps now reads 44 and most codes from 132.5 ps up lie 1 to 2 LSB low, as
+absolute_error already showed there. Why the stiffer tail bias moved the fit was not analysed; the
+row is listed in signoff/pending.
