@@ -63,3 +63,22 @@ The job took 67.0 min on 8 cores (66.8 min of it in signoff) and 457.8 min of CP
 2.8 min system), against budgets of 45 min and 150 CPU min, which signoff/pending lists. The run of
 3fad937 before it, with the agree bench's out-of-range inputs 60 ns apart and no reference row,
 took 73.9 min and 496.5 CPU min.
+
+## 4 Run of 504d3c5
+
+The later run of `.ci/run` on a clean clone of 504d3c5 (8 cores, empty HOME) took 131.5 min and
+885.2 CPU min, on a day when the machine ran the time_amp gain search in 320 s of CPU with the
+previous comparator and 337 s with the new one, side by side, against 127 to 133 s in the run of
+a1c94be. The CPU seconds of each command bench from its cpu.txt files, in minutes against the
+budget of section 2:
+
+| Bench | Budget | This run |
+|-------|--------|----------|
+| transfer | 24 | 161.1 |
+| agree | 54 | 393.7 |
+| throughput | 12 | 87.2 |
+| wakeup | 9 | 66.9, ff_1v98_85 stopped by its time-out before its conversion run |
+| power, power_down | 4 | 42.2 |
+| time_amp | 15 | 39.7 |
+| cold | none | 33.0 |
+| Total of the command benches | | 823.7 |
