@@ -74,7 +74,7 @@ drawn yet, so every transistor figure comes from the schematic with estimated wi
 | arbiter_offset_sigma | at most 1 ps | 0.4205 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
 | bias_startup | at most 100 ns | 60.8 (tt), 77.5 (ss), 50.5 (ff) ns | all | schematic | bias |
 | comparator_wake | at most 100 ns | 66.2 (tt), 79.8 (ss), 54.7 (ff) ns | all | schematic | bias |
-| wakeup_time | at most 200 ns | 157.5 (tt), 169.51 (ss), 153.5 (ff) ns | all | schematic | wakeup, `signoff sim` of e568f4d's circuit (in the CI run ff timed out) |
+| wakeup_time | at most 200 ns | 157.5 (tt), 169.51 (ss), 153.5 (ff) ns | all | schematic | wakeup; ff from `signoff sim` of the same circuit, as the CI run timed out there |
 | wakeup_first_code | at most 1 LSB | 0 (tt), 1 (ss), 0 (ff) LSB | all | schematic | wakeup, as above |
 | wakeup_first_conversion | at most 50 ns | 33.84 (tt), 45.84 (ss), 29.84 (ff) ns | all | schematic | wakeup, as above |
 | power_down_current | at most 1 uA | 12.06 uA, not met | ff_1v98_85 | schematic | power_down |
@@ -112,9 +112,10 @@ capacitors take longer to discharge. The job took 131.5 minutes on 8 cores and 8
 CPU, over the 45 minutes and 150 CPU minutes aimed at; on that day the machine ran the time_amp
 gain search in 320 s of CPU with the previous comparator and 337 s with the new one, against 127 to
 133 s in the run of a1c94be. The run ended SIGNOFF FAIL: the wakeup bench at ff_1v98_85 had not
-finished within its 40-minute time-out, so its rows have no CI figure, and transfer_corners at
+finished within its 40-minute time-out, so its rows have no CI figure there, and transfer_corners at
 ss_1v62_m40 was not yet on the pending list. After it the time-out was raised to the 110 minutes
-of the other whole-circuit benches and the row was listed; no whole run was made after that. doc/cpu_times.md gives each bench's share,
+of the other whole-circuit benches and the row was listed; no whole run was made after that.
+doc/cpu_times.md gives each bench's share,
 and doc/notes/ci-time.md the attempts at that budget.
 
 ## 3 Set-up

@@ -82,9 +82,10 @@ transistors at 1.98 V and 85 C. The smoke runs above give the first code at thos
 `.ci/run` on a clean clone of 504d3c5 gave comparator_wake 66.2, 79.8 and 54.7 ns at tt_1v80_25,
 ss_1v62_m40 and ff_1v98_85, fold_linearity 0.32, 0.167 and 0.491 ps, second_edge 0 at every
 corner, conversion_time 43.49 ns at ss_1v62_m40 and active power 1.630 mW (1.614 before). The
-wakeup bench gave no figure at ff_1v98_85, where it passed its 40-minute time-out on a machine that
-ran about 2.4 times slower than in the run of a1c94be; the figures of section 3 are from `signoff
-sim`. transfer_corners at ss_1v62_m40 moved from 0.981 to 1.093 LSB with the same trim codes (gain
+wakeup bench gave the same figures as `signoff sim` at tt_1v80_25 and ss_1v62_m40 (first code 32
+and 31, first conversion 33.84 and 45.84 ns, wakeup_ns 157.5 and 169.51 ns) and none at
+ff_1v98_85, where it passed its 40-minute time-out on a machine that ran about 2.4 times slower
+than in the run of a1c94be. transfer_corners at ss_1v62_m40 moved from 0.981 to 1.093 LSB with the same trim codes (gain
 8, reference 3): 232.5 ps now reads 44 and most codes from 132.5 ps up lie 1 to 2 LSB low, as
 absolute_error already showed there. Why the stiffer tail bias moved the fit was not analysed; the
 row is listed in signoff/pending.
