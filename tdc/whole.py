@@ -225,7 +225,7 @@ def split(events, runs):
 
 
 def convert(name, events, env, runs, **options):
-    gain_code, tref_code, _ = trims.search(env)
+    gain_code, tref_code = trims.search(env)
     print(f"trim_gain = {gain_code}")
     print(f"trim_tref = {tref_code}")
     runs = [Run(f"{name}_{index}", chunk, gain_code, tref_code, **options)
@@ -295,7 +295,7 @@ def bench_agree(env):
 
 def bench_power(env):
     """10 MS/s: two conversions 100 ns apart, supplies averaged over the second period."""
-    gain_code, tref_code, _ = trims.search(env)
+    gain_code, tref_code = trims.search(env)
     run = Run("power", [Event(37.5), Event(287.5)], gain_code, tref_code, spacing_ns=100.0,
               measure_from_ns=175.0 + 100.0, tail_ns=0.0)
     simulate(run, env)
@@ -329,7 +329,7 @@ WAKE_GAP_NS = 80.0
 
 def bench_wakeup(env):
     """Conversions from READY on; the first whose code is valid ends the wake-up."""
-    gain_code, tref_code, _ = trims.search(env)
+    gain_code, tref_code = trims.search(env)
     events = [Event(WAKE_INTERVAL_PS) for _ in range(2)]
     run = Run("wakeup", events, gain_code, tref_code, first_ns=WAKE_FIRST_NS, gaps_ns=(WAKE_GAP_NS,), tail_ns=0.0,
               measure_from_ns=WAKE_FIRST_NS)
@@ -355,7 +355,7 @@ def bench_wakeup(env):
 
 def bench_throughput(env):
     """Full-scale swings back to back: 50 ns, then 44 ns from START to START."""
-    gain_code, tref_code, _ = trims.search(env)
+    gain_code, tref_code = trims.search(env)
     intervals = [307.5, 12.5, 307.5]
     gaps = (50.0, 44.0)
     run = Run("throughput", [Event(t) for t in intervals], gain_code, tref_code, gaps_ns=gaps, tail_ns=0.0)
