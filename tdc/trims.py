@@ -85,10 +85,12 @@ def parse_record(text):
 
 
 def corner_key(env):
-    """Hash of the header, the netlist and the search's own decks and code."""
+    """Hash of the header, the netlist and the search's own decks and code. Comment lines are left
+    out, because signoff heads each bench's netlist with the bench's name."""
     digest = hashlib.sha256(f"{env['vdd']}\n".encode())
     for path in (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], *SOURCES):
-        digest.update(Path(path).read_bytes())
+        lines = Path(path).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
     return digest.hexdigest()[:20]
 
 

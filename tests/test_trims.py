@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # test_trims.py   trim records and their sharing between benches
 # ------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
 from tdc import trims
@@ -27,8 +29,8 @@ def test_garbled_or_incomplete_record_fails():
 def corner(tmp_path, bench, seed=1):
     header = tmp_path / f"header_{seed}.spice"
     header.write_text(f".option seed={seed}\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt comparator a b\n.ends\n")
+    netlist = tmp_path / f"cells_{bench}.spice"
+    netlist.write_text(f"* The cells of bench {bench}\n.subckt comparator a b\n.ends\n")
     folder = tmp_path / "spec" / bench / "tt_1v80_25"
     folder.mkdir(parents=True)
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder), "vdd": 1.8}
@@ -48,6 +50,20 @@ def test_one_search_per_corner_and_netlist(tmp_path):
 
     # another seed is another sample, so it searches again
     assert trims.search(corner(tmp_path, "power", seed=2), finder) == (8, 11)
+    assert len(calls) == 2
+
+
+def test_another_netlist_searches_again(tmp_path):
+    calls = []
+
+    def finder(env):
+        calls.append(env["SIGNOFF_DIR"])
+        return RECORD
+
+    trims.search(corner(tmp_path, "agree"), finder)
+    changed = corner(tmp_path, "transfer")
+    Path(changed["SIGNOFF_NETLIST"]).write_text("* The cells of bench transfer\n.subckt comparator a c\n.ends\n")
+    trims.search(changed, finder)
     assert len(calls) == 2
 
 
