@@ -52,9 +52,6 @@ CRDY  ready 0 5f
 
 .control
 set num_threads=1
-* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices (the
-* sequencer's bridges). The block benches run at 7, so the whole-circuit runs are held to it too.
-set xtrtol=7
 save v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xtop.strobe) v(stop) i(vdda) i(vddd)
 tran $tstep $tstop 0 $tmax
 linearize v(done) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xtop.strobe) v(stop)

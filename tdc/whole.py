@@ -54,7 +54,7 @@ class Run:
     clock_stop_ns: float = 0.0          # 0: the clock runs to the end
     measure_from_ns: float = 175.0
     step_ps: float = 10.0
-    max_step_ps: float = 20.0
+    max_step_ps: float = 40.0          # the step inside a conversion is set by trtol 1, which XSPICE imposes
     save_supply: bool = False           # write the supply currents to supply.txt
     results: dict = field(default_factory=dict)
 
@@ -388,7 +388,7 @@ def bench_smoke(env):
     intervals = [float(value) for value in os.environ.get("TDC_INTERVALS", "162.5").split()]
     run = Run("smoke", [Event(t) for t in intervals], gain_code, tref_code, tail_ns=float(os.environ.get("TDC_TAIL", "50")),
               first_ns=float(os.environ.get("TDC_FIRST", "150")), measure_from_ns=float(os.environ.get("TDC_FIRST", "150")),
-              max_step_ps=float(os.environ.get("TDC_MAX_STEP", "20")))
+              max_step_ps=float(os.environ.get("TDC_MAX_STEP", "40")))
     simulate(run, env)
     codes, latencies = match_codes(run)
     for interval, code, latency in zip(intervals, codes, latencies):
