@@ -37,9 +37,11 @@ Every analog block exists on transistors, and the whole circuit converts with th
 in ngspice (the RTL in d_cosim). The time amplifier integrates each edge on its own capacitor, with
 one common end for both, so the fold sits at the arbiter's decision, and the loop times itself from
 strobe to strobe. The 32-interval transfer at the typical corner and the 16-interval transfer at
-tt_1v80_25 and ff_1v98_85 are within 1 LSB after a fitted line. These conditions still fail:
+every locked corner are within 1 LSB after a fitted line. At ss_1v62_m40 the codes from 132.5 ps up
+still lie up to 1 LSB below floor(T / 5 ps), and one of them (232.5 ps) moved by one code with the
+simulator settings alone, which took that corner's rows from failing to met. These conditions still
+fail:
 
-- ss_1v62_m40: codes lie up to 2 LSB from T / 5 ps, and 1.093 LSB from a fitted line.
 - Fast transistors at 1.98 V and -40 C: no reference trim code reaches 160 ps. With the kit's
   passives crossed against its transistors (ss with low R and C, ff with high R and C), no
   reference trim code gives 160 ps.
@@ -54,18 +56,18 @@ described under doc/notes/.
 ## 2 Results
 
 The table gives each row with the run that made its figure. Unless a row says otherwise, the
-figures come from one run of `.ci/run` on a clean clone of commit 504d3c5 with 8 cores. No block is
+figures come from one run of `.ci/run` on a clean clone of commit 42a20f0 with 8 cores. No block is
 drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |-----|-------|--------|--------|--------|-----|
-| transfer_typical | at most 1 LSB | 0.812 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
+| transfer_typical | at most 1 LSB | 0.938 LSB | tt_1v80_25 | schematic | transfer, 32 intervals |
 | absolute_error_typical | at most 1 LSB | 1 LSB | tt_1v80_25 | schematic | transfer |
-| transfer_corners | at most 1 LSB | 0.585 (tt), 1.093 (ss, not met), 0.607 (ff) LSB | all | schematic | agree, 16 intervals |
-| absolute_error | at most 1 LSB | 1 (tt), 2 (ss, not met), 1 (ff) LSB | all | schematic | agree |
+| transfer_corners | at most 1 LSB | 0.507 (tt), 0.632 (ss), 0.607 (ff) LSB | all | schematic | agree, 16 intervals |
+| absolute_error | at most 1 LSB | 1 LSB at every corner | all | schematic | agree |
 | cold_absolute_error | at most 1 LSB | 1 LSB | tt at 1.62 V, -40 C | schematic | cold, 4 intervals |
-| cold_conversion_time | at most 50 ns | 39.48 ns | tt at 1.62 V, -40 C | schematic | cold |
-| conversion_time | at most 50 ns | 35.49 (tt), 43.49 (ss, over the 15 of 16 conversions whose code was valid), 27.49 (ff) ns | all | schematic, not extracted | agree |
+| cold_conversion_time | at most 50 ns | 39.49 ns | tt at 1.62 V, -40 C | schematic | cold |
+| conversion_time | at most 50 ns | 35.49 (tt), 43.48 (ss), 27.49 (ff) ns | all | schematic, not extracted | agree |
 | time_amp_gain | 1.98 to 2.02 | 1.992 at code 8 (tt), 1.9806 at code 8 (ss), 2.0031 at code 6 (ff) | all | schematic | time_amp |
 | fold_linearity | at most 0.5 ps | 0.32 (tt), 0.167 (ss), 0.491 (ff) ps | all | schematic | time_amp |
 | out_of_range | 0 wrong codes | 0 at every corner | all | schematic | agree |
@@ -74,9 +76,9 @@ drawn yet, so every transistor figure comes from the schematic with estimated wi
 | arbiter_offset_sigma | at most 1 ps | 0.4205 ps over 30 samples | tt_1v80_25 | schematic | arbiter |
 | bias_startup | at most 100 ns | 60.8 (tt), 77.5 (ss), 50.5 (ff) ns | all | schematic | bias |
 | comparator_wake | at most 100 ns | 66.2 (tt), 79.8 (ss), 54.7 (ff) ns | all | schematic | bias |
-| wakeup_time | at most 200 ns | 157.5 (tt), 169.51 (ss), 153.5 (ff) ns | all | schematic | wakeup; ff from `signoff sim` of the same circuit, as the CI run timed out there |
-| wakeup_first_code | at most 1 LSB | 0 (tt), 1 (ss), 0 (ff) LSB | all | schematic | wakeup, as above |
-| wakeup_first_conversion | at most 50 ns | 33.84 (tt), 45.84 (ss), 29.84 (ff) ns | all | schematic | wakeup, as above |
+| wakeup_time | at most 200 ns | 157.5 (tt), 169.51 (ss), 153.49 (ff) ns | all | schematic | wakeup |
+| wakeup_first_code | at most 1 LSB | 0 LSB at every corner | all | schematic | wakeup |
+| wakeup_first_conversion | at most 50 ns | 33.84 (tt), 45.85 (ss), 29.83 (ff) ns | all | schematic | wakeup |
 | power_down_current | at most 1 uA | 12.06 uA, not met | ff_1v98_85 | schematic | power_down |
 | active_power | at most 1.5 mW | 1.630 mW, not met | tt_1v80_25 | schematic, RTL sequencer | power |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | none | RTL in Icarus | logic |
@@ -95,28 +97,26 @@ Other figures of the same run are given below.
 |--------|-------|-----|
 | Gain trim code chosen by the search | 8 (tt), 8 (ss), 6 (ff); 6 at tt with 1.62 V and -40 C | agree and cold, trims.txt |
 | Reference trim code chosen by the search | 9 (tt), 3 (ss), 15 (ff); 9 at tt with 1.62 V and -40 C | agree and cold, trims.txt |
-| Effective reference at codes 9 and 10 | 158.79 and 163.38 ps (tt) | transfer, trims.txt |
+| Effective reference at codes 9 and 10 | 158.79 and 163.38 ps (tt) | trims.txt of the whole-circuit benches at tt |
 | Worst deviation from the gain fitted over 0 to 160 ps | 0.695 (tt), 0.339 (ss), 1.552 (ff) ps | time_amp |
 | Replica crossing after the discharge start | 1768 (tt), 2563 (ss), 1387 (ff) ps | time_amp |
 | Reset level and comparator threshold | 0.5886 and 0.6032 V (tt), 0.5949 and 0.5994 V (ss), 0.5949 and 0.6089 V (ff) | time_amp |
 | C - R of pair A less pair B at 80 ps | -0.02 (tt), -0.22 (ss), 0.06 (ff) ps | time_amp |
-| Longest strobe-to-strobe cycle | 7.288 (tt), 10.583 (ss), 5.365 (ff) ns | agree |
+| Longest strobe-to-strobe cycle | 7.288 (tt), 10.582 (ss), 5.365 (ff) ns | agree |
 | Longest strobe-to-strobe cycle | 4.220 ns (tt) | transfer |
 
 Each code holds only at the supply and temperature where it was found, so the codes must be found
 again whenever the operating temperature or supply changes.
 
-In the same run's traces an in-range cycle took at most 4.2 ns at tt (transfer) and about 5.9 ns at
-ss (agree). The longest cycles in the agree runs belong to the out-of-range inputs, whose fuller
-capacitors take longer to discharge. The job took 131.5 minutes on 8 cores and 885.2 minutes of
-CPU, over the 45 minutes and 150 CPU minutes aimed at; on that day the machine ran the time_amp
-gain search in 320 s of CPU with the previous comparator and 337 s with the new one, against 127 to
-133 s in the run of a1c94be. The run ended SIGNOFF FAIL: the wakeup bench at ff_1v98_85 had not
-finished within its 40-minute time-out, so its rows have no CI figure there, and transfer_corners at
-ss_1v62_m40 was not yet on the pending list. After it the time-out was raised to the 110 minutes
-of the other whole-circuit benches and the row was listed; no whole run was made after that.
-doc/cpu_times.md gives each bench's share,
-and doc/notes/ci-time.md the attempts at that budget.
+In the traces of the run of 504d3c5 an in-range cycle took at most 4.2 ns at tt (transfer) and about
+5.9 ns at ss (agree). The longest cycles in the agree runs belong to the out-of-range inputs, whose fuller
+capacitors take longer to discharge. The job took 82.7 minutes on 8 cores and 553.1 minutes of CPU,
+over the 45 minutes and 150 CPU minutes aimed at; the machine ran the time_amp gain search in 287
+to 296 s of CPU, against 127 to 133 s in the run of a1c94be. That run ended SIGNOFF FAIL only
+because absolute_error and transfer_corners, both met in it, still stood in signoff/pending; the
+two rows were then removed, and no whole run was made after that. The whole-circuit runs use KLU
+and a 40 ps maximum step, and the benches at one corner share one trim search. doc/cpu_times.md
+gives each bench's share, and doc/notes/ci-time.md the attempts at that budget.
 
 ## 3 Set-up
 

@@ -82,3 +82,43 @@ budget of section 2:
 | time_amp | 15 | 39.7 |
 | cold | none | 33.0 |
 | Total of the command benches | | 823.7 |
+
+## 5 Run of 42a20f0
+
+In the run of `.ci/run` on a clean clone of 42a20f0 (8 cores, empty HOME) the whole-circuit runs
+use KLU and a 40 ps maximum step, and the first whole-circuit bench to reach a corner searches the
+trims while the others at that corner wait for its record. The job took 82.7 min and 553.1 CPU min,
+of which the spec check took 66.7 min and the planted faults 15.8 min after it. The table gives each
+command bench at each corner from its cpu.txt, in seconds of CPU.
+
+| Bench | Corner | Trim search runs | Trim search | Bench runs | Bench | Total |
+|-------|--------|------------------|-------------|------------|-------|-------|
+| transfer | tt_1v80_25 | 0 | 0 | 3 | 6101 | 6101 |
+| agree | tt_1v80_25 | 5 | 539 | 2 | 4306 | 4845 |
+| agree | ss_1v62_m40 | 5 | 525 | 2 | 4682 | 5207 |
+| agree | ff_1v98_85 | 6 | 723 | 2 | 4209 | 4932 |
+| cold | tt at 1.62 V, -40 C | 5 | 645 | 1 | 1044 | 1689 |
+| throughput | tt_1v80_25 | 0 | 0 | 1 | 598 | 598 |
+| throughput | ss_1v62_m40 | 0 | 0 | 1 | 498 | 498 |
+| throughput | ff_1v98_85 | 0 | 0 | 1 | 609 | 609 |
+| wakeup | tt_1v80_25 | 0 | 0 | 1 | 451 | 451 |
+| wakeup | ss_1v62_m40 | 0 | 0 | 1 | 475 | 475 |
+| wakeup | ff_1v98_85 | 0 | 0 | 1 | 383 | 383 |
+| power | tt_1v80_25 | 0 | 0 | 1 | 442 | 442 |
+| power_down | ff_1v98_85 | 0 | 0 | 1 | 310 | 310 |
+| time_amp | tt_1v80_25 | 1 | 291 | 1 | 518 | 809 |
+| time_amp | ss_1v62_m40 | 1 | 287 | 1 | 514 | 801 |
+| time_amp | ff_1v98_85 | 1 | 296 | 1 | 522 | 817 |
+
+Against the budget of section 2, in minutes:
+
+| Bench | Budget | This run |
+|-------|--------|----------|
+| transfer | 24 | 101.7 |
+| agree | 54 | 249.7 |
+| throughput | 12 | 28.4 |
+| wakeup | 9 | 21.8 |
+| power, power_down | 4 | 12.6 |
+| time_amp | 15 | 40.5 |
+| cold | none | 28.1 |
+| Total of the command benches | | 482.8 |

@@ -18,6 +18,7 @@ of `.ci/run` on a clean clone with 8 cores and an empty HOME.
 | after 3 | a1c94be | 90 ns after each out-of-range input, 80 ns in wakeup, reference row added | 67.0 min | 457.8 min |
 | after 3 | f50242f | the same benches, documents only | 75.4 min | 491.0 min |
 | after 3 | 504d3c5 | comparators in the bias bench; the machine about 2.4 times slower that day (gain search 320 s against 127 s) | 131.5 min | 885.2 min |
+| after 3 | 42a20f0 | one trim search per corner, KLU and a 40 ps maximum step in the whole-circuit runs; gain search 287 to 296 s | 82.7 min | 553.1 min |
 
 ## 2 Cause
 
@@ -30,8 +31,8 @@ whole-circuit bench repeats at its corner because benches share no results, took
 
 Attempt 2 found no simulator setting that keeps C - R within 0.2 ps of the present one: KLU saved
 17 to 28 % of the CPU but moved a cycle by up to 0.47 ps; a 40 ps maximum step saved 15 % and moved
-one by 0.41 ps. trtol and itl4 had no effect at all on the whole-circuit runs, where the event-driven
-sequencer sets the time step.
+one by 0.41 ps. trtol and itl4 had no effect at all on the whole-circuit runs, because ngspice sets
+trtol to 1 in any circuit with XSPICE devices (doc/notes/simulator-settings.md, section 5).
 
 Attempt 3 found that signoff hands each command bench one core while each bench had run up to six
 ngspice at once, so twenty processes shared eight cores and agree's runs took 2.2 times their CPU
@@ -41,13 +42,13 @@ to finish, so the wall time did not fall.
 
 ## 3 Fix
 
-Not found yet. What is left is in the circuit's cost per conversion and in the number of
-conversions the rows ask for; ci_time stays in signoff/pending with the figures of the CI run of
-a1c94be, which doc/cpu_times.md splits by bench. The self-timed loop made each whole-circuit run
-dearer: outside CI, the same two-conversion deck took 379 s of CPU on the self-timed circuit and
-305 s on the clocked one, 15 % more per time point and 8 % more time points, from the 60 ns spacing
-that the slow corner needs. The run of 3fad937 also had the cold bench added. Two leads are open:
-the event-driven sequencer, which keeps the time step near 5 ps inside a conversion whatever trtol
-says, and the trim searches, which every whole-circuit bench repeats (68 CPU min in the run of
-a1c94be). Architecture section 7 budgets the benches so that only the benches whose figures depend
-on the trims search them and only the wakeup bench wakes up from PD; the benches do not do that yet.
+Not found yet for the budgets, and ci_time stays in signoff/pending. Two changes in the run of
+42a20f0 brought the job from 131.5 to 82.7 min on a machine of about the same speed (gain search
+287 to 296 s against 316 to 319 s). The first whole-circuit
+bench to reach a corner now searches the trims, and the other benches at that corner wait on its lock
+and take its record; that left four searches in place of twelve, 55 CPU min against 150. The
+whole-circuit runs use KLU and a 40 ps maximum step (doc/notes/simulator-settings.md, section 5),
+and took 428 CPU min against 673. What is left is the cost of each conversion, about 2.4 s of CPU per
+simulated ns in CI, and the number of conversions the rows ask for, with agree alone at 250 CPU min.
+The planted fault charge_source_width runs the time_amp bench again after the spec check, 15.8 min
+of wall time in that run.

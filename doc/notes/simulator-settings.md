@@ -81,3 +81,50 @@ together by 0.5 ps, which leaves the interval alone, already moves a first cycle
 under the present settings, whether through the clock's coupling or the time steps; the 0.2 ps bar
 lies below that. The gaps between conversions were not
 varied: a gap moves START against the clock phase, which the 0.5 ps shift already shows to move C - R.
+
+## 5 trtol in the whole-circuit runs, and the settings adopted
+
+The trtol runs of section 4 changed nothing because ngspice sets trtol to 1 for the whole circuit
+whenever it holds XSPICE devices, as the d_cosim sequencer and its bridges are; its log says
+"Reducing trtol to 1 for xspice 'A' devices". The control variable xtrtol overrides that value.
+The block benches and the trim searches hold no XSPICE device and run at ngspice's default of 7.
+Over the first 40 ns of a whole-circuit run at tt (PD released, no conversion), trtol 7 took 2298
+accepted and 109 rejected points against 2676 and 297 at trtol 1.
+
+The whole-circuit runs below are at tt_1v80_25 with trim codes 8 and 9, the first START at 175 ns
+and 60 ns between conversions, outside CI, without signoff's .spiceinit, one ngspice thread each.
+CPU times compare only within a group of runs made at once.
+
+| Setting | Runs at once | 42.5 ps | 162.5 ps | 212.5 ps | 282.5 ps | CPU time |
+|---------|--------------|---------|----------|----------|----------|----------|
+| previous (sparse solver, trtol 1, 20 ps) | 2 | 8 | 32 | | 57 | 728.3 s |
+| KLU | 2 | 8 | 32 | | 57 | 638.9 s |
+| trtol 7 | 2 | 8 | 32 | | 55 | 429.1 s |
+| KLU, trtol 7 | 2 | 8 | 32 | | 56 | 372.0 s |
+| previous, 40 ps maximum step | 4 | 8 | 32 | | 57 | 623.4 s |
+| KLU, 40 ps | 4 | 8 | 32 | | 57 | 529.8 s |
+| KLU, 60 ps | 4 | 8 | 32 | | 57 | 509.8 s |
+| KLU, trtol 2 | 4 | 8 | 32 | | 57 | 537.8 s |
+| KLU | 4 | 8 | 32 | 42 | 57 | 745.6 s |
+| KLU, trtol 2, 40 ps | 4 | 8 | 32 | 43 | 56 | 583.5 s |
+| KLU, trtol 3 | 4 | 8 | 32 | 43 | 56 | 625.0 s |
+| KLU, trtol 7 | 4 | 8 | 32 | 42 | 56 | 520.8 s |
+
+The codes of 212.5 and 282.5 ps move by one between settings, because both intervals lie on a code
+edge at tt (floor(T / 5 ps) is 42 and 56). No C - R per cycle was taken from these runs.
+
+KLU with trtol 7 was run in CI first (5ffefb7). Its wakeup bench at ss_1v62_m40 read 30 for 162.5 ps
+in the first conversion after READY, against 31 before, and no valid code in the second, so that run
+was stopped. The same first conversion alone (trims 8 and 3, START at 128.5 ns, with signoff's
+.spiceinit, three runs at once) gave the following.
+
+| Setting | Code | CPU time |
+|---------|------|----------|
+| previous (sparse solver, trtol 1, 20 ps) | 31 | 411.5 s |
+| KLU | 31 | 286.0 s |
+| KLU, 40 ps | 32 | 243.0 s |
+
+The whole-circuit runs now use KLU and a 40 ps maximum step, and keep the trtol of 1 that XSPICE
+sets. Inside a conversion that trtol, not the maximum step, holds the time step near 5 ps. Section 4
+measured the 40 ps step to move C - R by up to 0.12 ps in a first cycle and 0.41 ps in a later one,
+where moving both edges by 0.5 ps moved them by up to 0.54 and 0.24 ps.

@@ -89,3 +89,14 @@ than in the run of a1c94be. transfer_corners at ss_1v62_m40 moved from 0.981 to 
 8, reference 3): 232.5 ps now reads 44 and most codes from 132.5 ps up lie 1 to 2 LSB low, as
 absolute_error already showed there. Why the stiffer tail bias moved the fit was not analysed; the
 row is listed in signoff/pending.
+
+## 5 In the CI run of 42a20f0
+
+The whole-circuit runs now use KLU and a 40 ps maximum step (doc/notes/simulator-settings.md,
+section 5), with the circuit unchanged. `.ci/run` on a clean clone of 42a20f0 gave first code 32 at
+tt_1v80_25, ss_1v62_m40 and ff_1v98_85, first conversion 33.84, 45.85 and 29.83 ns and wakeup_ns
+157.5, 169.51 and 153.49 ns. At ss_1v62_m40 the agree bench read the same codes as in the run of
+504d3c5 except 232.5 ps, now 45 against 44, which brought transfer_corners there to 0.632 LSB and
+absolute_error to 1 LSB, so both rows are met and left signoff/pending. The codes from 132.5 ps up
+still lie up to 1 LSB below floor(T / 5 ps) at ss, and the row is met by a margin that a simulator
+setting alone moved by one code.
