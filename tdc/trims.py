@@ -97,7 +97,7 @@ def corner_key(env):
 def search(env, finder=find):
     """Trim codes for the bench's corner. The first whole-circuit bench of a sign-off run to reach a
     corner searches; the others wait on its lock and take its record, because the same header and
-    netlist give the same codes and a search costs four to seven minutes of CPU."""
+    netlist give the same codes and each search costs minutes of CPU."""
     store = Path(env["SIGNOFF_DIR"]).parent.parent / "trims"
     store.mkdir(parents=True, exist_ok=True)
     key = corner_key(env)
