@@ -114,7 +114,8 @@ capacitors take longer to discharge. The job took 82.7 minutes on 8 cores and 55
 over the 45 minutes and 150 CPU minutes aimed at; the machine ran the time_amp gain search in 287
 to 296 s of CPU, against 127 to 133 s in the run of a1c94be. That run ended SIGNOFF FAIL only
 because absolute_error and transfer_corners, both met in it, still stood in signoff/pending; the
-two rows were then removed, and no whole run was made after that. The whole-circuit runs use KLU
+two rows were then removed, and the run of 34b51c7 ended SIGNOFF OPEN with the same figures
+in 89.3 minutes and 617.2 CPU minutes, the gain search taking 442 to 457 s that hour. The whole-circuit runs use KLU
 and a 40 ps maximum step, and the benches at one corner share one trim search. doc/cpu_times.md
 gives each bench's share, and doc/notes/ci-time.md the attempts at that budget.
 

@@ -19,6 +19,7 @@ of `.ci/run` on a clean clone with 8 cores and an empty HOME.
 | after 3 | f50242f | the same benches, documents only | 75.4 min | 491.0 min |
 | after 3 | 504d3c5 | comparators in the bias bench; the machine about 2.4 times slower that day (gain search 320 s against 127 s) | 131.5 min | 885.2 min |
 | after 3 | 42a20f0 | one trim search per corner, KLU and a 40 ps maximum step in the whole-circuit runs; gain search 287 to 296 s | 82.7 min | 553.1 min |
+| after 3 | 34b51c7 | the same benches, pending rows of absolute_error and transfer_corners removed; gain search 442 to 457 s | 89.3 min | 617.2 min |
 
 ## 2 Cause
 
