@@ -108,16 +108,17 @@ Other figures of the same run are given below.
 Each code holds only at the supply and temperature where it was found, so the codes must be found
 again whenever the operating temperature or supply changes.
 
-In the traces of the run of 504d3c5 an in-range cycle took at most 4.2 ns at tt (transfer) and about
-5.9 ns at ss (agree). The longest cycles in the agree runs belong to the out-of-range inputs, whose fuller
-capacitors take longer to discharge. The job took 82.7 minutes on 8 cores and 553.1 minutes of CPU,
+In the traces of the run of 504d3c5 an in-range cycle took at most 4.2 ns at tt (transfer) and
+about 5.9 ns at ss (agree). The longest cycles in the agree runs belong to the out-of-range inputs,
+whose fuller capacitors take longer to discharge. The job took 82.7 minutes on 8 cores and 553.1 minutes of CPU,
 over the 45 minutes and 150 CPU minutes aimed at; the machine ran the time_amp gain search in 287
 to 296 s of CPU, against 127 to 133 s in the run of a1c94be. That run ended SIGNOFF FAIL only
 because absolute_error and transfer_corners, both met in it, still stood in signoff/pending; the
-two rows were then removed, and the run of 34b51c7 ended SIGNOFF OPEN with the same figures
-in 89.3 minutes and 617.2 CPU minutes, the gain search taking 442 to 457 s that hour. The whole-circuit runs use KLU
-and a 40 ps maximum step, and the benches at one corner share one trim search. doc/cpu_times.md
-gives each bench's share, and doc/notes/ci-time.md the attempts at that budget.
+two rows were then removed, and the run of 34b51c7 ended SIGNOFF OPEN with the same figures in
+89.3 minutes and 617.2 CPU minutes, the gain search taking 442 to 457 s that hour. The
+whole-circuit runs use KLU and a 40 ps maximum step, and the benches at one corner share one trim
+search. doc/cpu_times.md gives each bench's share, and doc/notes/ci-time.md the attempts at that
+budget.
 
 ## 3 Set-up
 

@@ -45,11 +45,14 @@ to finish, so the wall time did not fall.
 
 Not found yet for the budgets, and ci_time stays in signoff/pending. Two changes in the run of
 42a20f0 brought the job from 131.5 to 82.7 min on a machine of about the same speed (gain search
-287 to 296 s against 316 to 319 s). The first whole-circuit
-bench to reach a corner now searches the trims, and the other benches at that corner wait on its lock
-and take its record; that left four searches in place of twelve, 55 CPU min against 150. The
-whole-circuit runs use KLU and a 40 ps maximum step (doc/notes/simulator-settings.md, section 5),
-and took 428 CPU min against 673. What is left is the cost of each conversion, about 2.4 s of CPU per
-simulated ns in CI, and the number of conversions the rows ask for, with agree alone at 250 CPU min.
-The planted fault charge_source_width runs the time_amp bench again after the spec check, 15.8 min
-of wall time in that run.
+287 to 296 s against 316 to 319 s). The first whole-circuit bench to reach a corner now searches
+the trims, and the other benches at that corner wait on its lock and take its record; that left
+four searches in place of twelve, 55 CPU min against 150. The whole-circuit runs use KLU and a
+40 ps maximum step (doc/notes/simulator-settings.md, section 5), and took 428 CPU min against 673.
+The first version of the shared search hashed each bench's netlist whole, and signoff heads every
+netlist with a comment naming its bench, so no two benches shared a search until comment lines
+were left out of the hash. What is left is the cost of each conversion, about 2.4 s of CPU per
+simulated ns in CI, and the number of conversions the rows ask for, with agree alone at 250 CPU
+min. The planted fault charge_source_width runs the time_amp bench again after the spec check,
+15.8 min of wall time in the run of 42a20f0. The run of 34b51c7, an hour later on a machine that
+ran the gain search in 442 to 457 s, took 89.3 min.
